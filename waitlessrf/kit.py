@@ -1,0 +1,52 @@
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+MANUFACTURING_GRID_NM = 5
+PLACEMENT_GRID_NM = 50
+
+# model names as the kit's ngspice library and LVS deck spell them
+MOS_DEVICES = {
+    "sg13_lv_nmos": {"pcell": "nmos", "well": None},
+    "sg13_lv_pmos": {"pcell": "pmos", "well": "nwell"},
+}
+HBT_DEVICES = {
+    "npn13G2": {"pcell": "npn13G2"},
+}
+
+# ranges of the kit's PCells and models, in nm
+MOS_FINGER_WIDTH_NM = (150, 10000)
+MOS_LENGTH_NM = (130, 10000)
+MOS_FINGERS = (1, 32)
+NPN_EMITTERS = (1, 10)
+NPN_EMITTER_LENGTH_NM = 900
+NPN_EMITTER_WIDTH_NM = 70
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise RuntimeError(f"{path} does not exist")
+    return path
+
+
+def klayout_path():
+    return pdk_root() / "libs.tech" / "klayout"
+
+
+def magicrc():
+    return pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def xschemrc():
+    return pdk_root() / "libs.tech" / "xschem" / "xschemrc"
+
+
+def tool_env():
+    env = dict(os.environ)
+    env["PDK"] = KIT
+    env["KLAYOUT_PATH"] = str(klayout_path())
+    return env

@@ -1,0 +1,8 @@
+from . import guard_ring, mos_mirror, hbt_array, abutment
+
+BUILDERS = {
+    "guard_ring": guard_ring,
+    "mos_mirror": mos_mirror,
+    "hbt_array": hbt_array,
+    "abutment": abutment,
+}

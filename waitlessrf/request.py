@@ -1,0 +1,187 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+
+class RequestError(Exception):
+    def __init__(self, path, field_name, message):
+        self.path = str(path)
+        self.field = field_name
+        super().__init__(f"{path}: field '{field_name}': {message}")
+
+
+@dataclass
+class Request:
+    path: Path
+    name: str
+    type: str
+    data: dict = field(default_factory=dict)
+
+    def __getitem__(self, key):
+        return self.data[key]
+
+    def get(self, key, default=None):
+        return self.data.get(key, default)
+
+
+RING_KINDS = ("ptap", "ntap")
+
+
+def _nm(path, name, value):
+    """A size in um as a number or a string such as '2u', returned in nm on the 5 nm grid."""
+    text = value
+    if isinstance(value, str):
+        text = value.strip()
+        if text.endswith("um"):
+            text = text[:-2]
+        elif text.endswith("u"):
+            text = text[:-1]
+        try:
+            text = float(text)
+        except ValueError:
+            raise RequestError(path, name, f"'{value}' is not a size in um") from None
+    if isinstance(text, bool) or not isinstance(text, (int, float)):
+        raise RequestError(path, name, f"'{value}' is not a size in um")
+    nm = text * 1000.0
+    grid = kit.MANUFACTURING_GRID_NM
+    if abs(nm / grid - round(nm / grid)) > 1e-6:
+        raise RequestError(path, name, f"{value} um is off the {grid} nm manufacturing grid")
+    return int(round(nm))
+
+
+def _require(path, data, name, kind):
+    if name not in data:
+        raise RequestError(path, name, "missing")
+    value = data[name]
+    if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+        raise RequestError(path, name, f"'{value}' is not an integer")
+    if kind is str and not isinstance(value, str):
+        raise RequestError(path, name, f"'{value}' is not a string")
+    if kind is list and not isinstance(value, list):
+        raise RequestError(path, name, f"'{value}' is not a list")
+    return value
+
+
+def _in_range(path, name, value, low, high, unit=""):
+    if not low <= value <= high:
+        raise RequestError(path, name, f"{value}{unit} is outside the kit's range {low}{unit} to {high}{unit}")
+
+
+def _ring(path, data, allowed):
+    ring = _require(path, data, "ring", str)
+    if ring not in allowed:
+        raise RequestError(path, "ring", f"'{ring}' is not one of {', '.join(allowed)}")
+    return ring
+
+
+def _dummies(path, data):
+    dummies = _require(path, data, "dummies", int)
+    _in_range(path, "dummies", dummies, 0, 4)
+    return dummies
+
+
+def _check_mos_mirror(path, data):
+    device = _require(path, data, "device", str)
+    if device not in kit.MOS_DEVICES:
+        raise RequestError(path, "device", f"unknown device '{device}' for a mos_mirror")
+    out = {"device": device}
+    out["w_nm"] = _nm(path, "w", _require(path, data, "w", object))
+    _in_range(path, "w", out["w_nm"], *kit.MOS_FINGER_WIDTH_NM, unit=" nm")
+    out["l_nm"] = _nm(path, "l", _require(path, data, "l", object))
+    _in_range(path, "l", out["l_nm"], *kit.MOS_LENGTH_NM, unit=" nm")
+    fingers = _require(path, data, "fingers", int)
+    _in_range(path, "fingers", fingers, *kit.MOS_FINGERS)
+    if fingers % 2:
+        raise RequestError(path, "fingers", f"{fingers} is odd; a mirror unit needs source diffusion at both ends")
+    out["fingers"] = fingers
+    ratios = _require(path, data, "ratios", list)
+    if len(ratios) < 2:
+        raise RequestError(path, "ratios", "needs the reference and at least one output")
+    for value in ratios:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise RequestError(path, "ratios", f"'{value}' is not a positive integer")
+    if sum(ratios) > 24:
+        raise RequestError(path, "ratios", f"{sum(ratios)} units in all, more than 24 in one row")
+    out["ratios"] = ratios
+    out["dummies"] = _dummies(path, data)
+    expected = "ntap" if kit.MOS_DEVICES[device]["well"] == "nwell" else "ptap"
+    out["ring"] = _ring(path, data, (expected,))
+    return out
+
+
+def _check_hbt_array(path, data):
+    device = _require(path, data, "device", str)
+    if device not in kit.HBT_DEVICES:
+        raise RequestError(path, "device", f"unknown device '{device}' for an hbt_array")
+    out = {"device": device}
+    units = _require(path, data, "units", int)
+    _in_range(path, "units", units, 2, 48)
+    if units % 2:
+        raise RequestError(path, "units", f"{units} is odd; units are placed in pairs about the replica")
+    out["units"] = units
+    emitters = _require(path, data, "emitters", int)
+    _in_range(path, "emitters", emitters, *kit.NPN_EMITTERS)
+    out["emitters"] = emitters
+    out["dummies"] = _dummies(path, data)
+    out["ring"] = _ring(path, data, ("ptap",))
+    return out
+
+
+def _check_guard_ring(path, data):
+    out = {}
+    out["ring"] = _ring(path, data, RING_KINDS)
+    out["inner_width_nm"] = _nm(path, "inner_width", _require(path, data, "inner_width", object))
+    _in_range(path, "inner_width", out["inner_width_nm"], 1000, 500000, unit=" nm")
+    out["inner_height_nm"] = _nm(path, "inner_height", _require(path, data, "inner_height", object))
+    _in_range(path, "inner_height", out["inner_height_nm"], 1000, 500000, unit=" nm")
+    out["width_nm"] = _nm(path, "width", _require(path, data, "width", object))
+    _in_range(path, "width", out["width_nm"], 500, 5000, unit=" nm")
+    for key in ("inner_width_nm", "inner_height_nm", "width_nm"):
+        if out[key] % kit.PLACEMENT_GRID_NM:
+            raise RequestError(path, key[:-3], f"{out[key]} nm is off the {kit.PLACEMENT_GRID_NM} nm placement grid")
+    return out
+
+
+def _check_abutment(path, data):
+    out = {}
+    out["cell"] = _require(path, data, "cell", str)
+    arrangement = _require(path, data, "arrangement", str)
+    if arrangement not in ("mirrored", "repeated"):
+        raise RequestError(path, "arrangement", f"'{arrangement}' is not mirrored or repeated")
+    out["arrangement"] = arrangement
+    return out
+
+
+CHECKERS = {
+    "mos_mirror": _check_mos_mirror,
+    "hbt_array": _check_hbt_array,
+    "guard_ring": _check_guard_ring,
+    "abutment": _check_abutment,
+}
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RequestError(path, "file", f"can't be read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RequestError(path, "file", f"is not valid TOML ({error})") from None
+    kind = _require(path, data, "type", str)
+    if kind not in CHECKERS:
+        raise RequestError(path, "type", f"unknown primitive type '{kind}'")
+    known = {
+        "mos_mirror": {"type", "device", "w", "l", "fingers", "ratios", "dummies", "ring"},
+        "hbt_array": {"type", "device", "units", "emitters", "dummies", "ring"},
+        "guard_ring": {"type", "ring", "inner_width", "inner_height", "width"},
+        "abutment": {"type", "cell", "arrangement"},
+    }[kind]
+    for key in data:
+        if key not in known:
+            raise RequestError(path, key, f"is not a field of a {kind} request")
+    return Request(path=path, name=path.stem, type=kind, data=CHECKERS[kind](path, data))
