@@ -63,6 +63,7 @@ def build(request_path, root="build"):
     built = module.build(request, root)
 
     (folder / f"{request.name}.spice").write_text(built.netlist_text())
+    (folder / f"{request.name}.cdl").write_text(built.netlist_text("cdl"))
     write_symbol(folder / f"{request.name}.sym", request.name, [(pin.net, pin.direction) for pin in built.pins])
     (folder / f"{request.name}.pins.json").write_text(json.dumps(built.pins_record(), indent=1))
     (folder / f"{request.name}.tcl").write_text(built.script.text())

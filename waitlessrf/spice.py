@@ -7,6 +7,10 @@ def si(value_nm):
     return f"{text}u"
 
 
+# kit devices that LVS netlists (CDL) write as elements rather than subcircuit calls
+CDL_ELEMENTS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "npn13G2": "Q"}
+
+
 @dataclass
 class Instance:
     name: str
@@ -14,10 +18,15 @@ class Instance:
     model: str
     params: dict = field(default_factory=dict)
 
-    def line(self):
+    def line(self, dialect="spice"):
         if "m" in self.params:
             raise ValueError(f"{self.name}: m= on a subcircuit; repeat the instance instead")
-        words = [self.name] + list(self.nodes) + [self.model]
+        name = self.name
+        if dialect == "cdl" and self.model in CDL_ELEMENTS:
+            letter = CDL_ELEMENTS[self.model]
+            name = name[1:] if name[0] in "Xx" else name
+            name = name if name.upper().startswith(letter) else letter + name
+        words = [name] + list(self.nodes) + [self.model]
         words += [f"{key}={value}" for key, value in self.params.items()]
         return " ".join(words)
 
@@ -34,11 +43,11 @@ class Subcircuit:
         self.instances.append(Instance(name, nodes, model, params))
         return name
 
-    def text(self):
+    def text(self, dialect="spice"):
         if len(set(self.ports)) != len(self.ports):
             raise ValueError(f"{self.name}: a port is listed twice")
         lines = [f"* {line}" for line in self.comments]
         lines.append(f".subckt {self.name} {' '.join(self.ports)}")
-        lines += [instance.line() for instance in self.instances]
+        lines += [instance.line(dialect) for instance in self.instances]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"

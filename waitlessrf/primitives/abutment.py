@@ -18,7 +18,8 @@ def _read_base(root, cell):
     folder = Path(root) / cell
     record = json.loads((folder / f"{cell}.pins.json").read_text())
     netlist = (folder / f"{cell}.spice").read_text()
-    return record, netlist
+    cdl = (folder / f"{cell}.cdl").read_text()
+    return record, netlist, cdl
 
 
 def build(request, root):
@@ -26,7 +27,7 @@ def build(request, root):
 
     The nets in the base cell's shared list (its rings) touch at the joint and become one net."""
     base = request["cell"]
-    record, base_netlist = _read_base(root, base)
+    record, base_netlist, base_cdl = _read_base(root, base)
     outline = Rect(*record["outline"])
     width = outline.width
     mirrored = request["arrangement"] == "mirrored"
@@ -63,4 +64,4 @@ def build(request, root):
         nodes = [net if net in shared else prefix + net for net in base_ports]
         subcircuit.add("x", nodes, base)
     return Built(request.name, script, [subcircuit], pins, Rect(0, 0, 2 * width, outline.height),
-                 shared=shared, base_netlist=base_netlist)
+                 shared=shared, base_netlist=base_netlist, base_cdl=base_cdl)
