@@ -147,6 +147,8 @@ def _check_guard_ring(path, data):
 def _check_abutment(path, data):
     out = {}
     out["cell"] = _require(path, data, "cell", str)
+    if Path(path).stem != f"{out['cell']}_pair":
+        raise RequestError(path, "cell", f"an abutment request of {out['cell']} is named {out['cell']}_pair.toml")
     arrangement = _require(path, data, "arrangement", str)
     if arrangement not in ("mirrored", "repeated"):
         raise RequestError(path, "arrangement", f"'{arrangement}' is not mirrored or repeated")

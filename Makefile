@@ -1,0 +1,54 @@
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+REQUESTS := $(sort $(wildcard requests/*.toml))
+CELLS := $(notdir $(basename $(REQUESTS)))
+# cells without devices, which neither LVS can compare, get the ring check instead
+RING_CELLS := $(filter guard_ring_%,$(CELLS))
+LVS_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
+SOURCES := $(wildcard waitlessrf/*.py waitlessrf/*/*.py)
+CONFIGS := signoff/primitives.toml signoff/lna.toml
+
+.PHONY: all lvs rings pytest signoff test pending clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
+
+define CELL_RULE
+build/$(1)/$(1).gds: requests/$(1).toml $(SOURCES) $(if $(filter %_pair,$(1)),build/$(1:_pair=)/$(1:_pair=).gds)
+	$(PYTHON) -m waitlessrf build $$<
+endef
+$(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
+
+lvs: $(foreach cell,$(LVS_CELLS),build/lvs/$(cell).ok)
+
+build/lvs/%.ok: build/$$*/$$*.gds
+	$(PYTHON) -m waitlessrf.klayout_lvs $*
+	touch $@
+
+rings: $(foreach cell,$(RING_CELLS),build/rings/$(cell).ok)
+
+build/rings/%.ok: build/$$*/$$*.gds
+	mkdir -p build/rings
+	$(PYTHON) -m waitlessrf.checks.ring_net build/$*/$*.gds ring
+	touch $@
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: all lvs rings
+	$(MAKE) pytest
+	$(MAKE) signoff
+	$(MAKE) pending
+
+clean:
+	rm -rf build
