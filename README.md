@@ -1,0 +1,31 @@
+# waitlessrf
+
+waitlessrf is a Python library of layout primitives for the IHP SG13G2 process and the blocks built from them. The first block is a 3.1 to 4.85 GHz resistive-feedback npn13G2 low-noise amplifier with a switchable bias cell that wakes it within 50 ns, for a duty-cycled UWB receiver.
+
+A primitive is asked for by a small TOML request in requests/. The library checks the request, draws the device cores with the kit's KLayout PCells, writes a Magic Tcl script that places and wires them, and writes the netlist of the intended devices and an xschem symbol. Layout and netlist share only the request, so a generator fault shows up in LVS.
+
+## Primitives
+
+| type | devices | pins |
+|---|---|---|
+| hbt_array | N npn13G2 units in parallel around one replica unit, dummies, ptap ring | c b cr br e sub |
+| mos_mirror | sg13_lv_nmos or sg13_lv_pmos, one reference and outputs with integer ratios, dummies, ring | d_ref d_out1 ... g s b |
+| guard_ring | ptap or ntap ring around an inner area | ring |
+| abutment | two copies of a primitive side by side, the second mirrored | the copies' pins with a_ and b_, the shared ring once |
+
+## Use
+
+The environment needs PDK_ROOT, with the kit in $PDK_ROOT/ihp-sg13g2. The Makefile sets PDK=ihp-sg13g2 itself, because the machine's default kit is another.
+
+| command | what it does |
+|---|---|
+| `make` | builds every view of every request into build/CELL/: the Magic Tcl script, GDS, SPICE and CDL netlists and the xschem symbol |
+| `make test` | runs pytest, the kit's KLayout LVS on every primitive, the ring check on the device-free rings, and `signoff run` on every configuration, then prints signoff/pending |
+
+## Sign-off
+
+The project needs the installed `signoff` command. Its configurations are signoff/primitives.toml and signoff/lna.toml, which include the specification's locked limits. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, the list of figures not yet met and of parts not yet built.
+
+## Documents
+
+The reference manual is in doc/, with the project's design review in doc/design_review.rst.
