@@ -15,8 +15,14 @@ class BuildError(Exception):
 
 def run(command, folder, log_name, timeout):
     folder.mkdir(parents=True, exist_ok=True)
+
+    # The kit's PCell library writes its preprocessed modules under fixed names in the
+    # temporary folder and deletes them after loading, so parallel runs need their own.
+    env = kit.tool_env()
+    env["TMPDIR"] = str((folder / "tmp").resolve())
+    (folder / "tmp").mkdir(exist_ok=True)
     try:
-        result = subprocess.run(command, cwd=folder, env=kit.tool_env(), stdin=subprocess.DEVNULL,
+        result = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except FileNotFoundError:
         raise BuildError(f"{command[0]} is not installed") from None
