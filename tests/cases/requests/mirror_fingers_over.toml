@@ -1,0 +1,8 @@
+type = "mos_mirror"
+device = "sg13_lv_nmos"
+w = "1u"
+l = "1u"
+fingers = 34
+ratios = [1, 1, 4]
+dummies = 1
+ring = "ptap"

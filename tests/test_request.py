@@ -1,0 +1,50 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = "tests/cases/requests"
+
+
+def waitlessrf(*arguments):
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    return subprocess.run([sys.executable, "-m", "waitlessrf", *arguments], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=600)
+
+
+@pytest.mark.parametrize("name, field", [
+    ("mirror_missing_l", "l"),
+    ("mirror_nokit", "device"),
+    ("mirror_w_off_grid", "w"),
+    ("mirror_w_under", "w"),
+    ("mirror_w_over", "w"),
+    ("mirror_l_under", "l"),
+    ("mirror_l_over", "l"),
+    ("mirror_fingers_odd", "fingers"),
+    ("mirror_fingers_fraction", "fingers"),
+    ("mirror_fingers_over", "fingers"),
+    ("mirror_dummies_text", "dummies"),
+    ("ring_inner_width_under", "inner_width"),
+    ("ring_width_over", "width"),
+    ("not_toml", "file"),
+    ("absent", "file"),
+])
+def test_rejected(tmp_path, name, field):
+    path = f"{CASES}/{name}.toml"
+    assert (ROOT / path).exists() == (name != "absent")
+    build = tmp_path / "build"
+
+    result = waitlessrf("build", path, "--build", str(build))
+
+    assert result.returncode != 0
+    assert f"{path}: field '{field}'" in result.stderr
+    assert not build.exists() or not any(build.iterdir())
+
+
+@pytest.mark.parametrize("name", ["mirror_low", "mirror_high", "ring_low", "ring_high"])
+def test_accepted_at_limits(name):
+    result = waitlessrf("check", f"{CASES}/{name}.toml")
+    assert result.returncode == 0, result.stderr
