@@ -1,4 +1,4 @@
-* stand-in for mos_mirror_p8, output current fixed at gain1 times the reference
+* stand-in for mos_mirror_p8, its output sources gain1 times the reference current
 .subckt mos_mirror_p8 d_ref d_out1 g s b
 Vsense s sense 0
 Rref sense d_ref 10k

@@ -1,0 +1,69 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STAND_INS = ROOT / "tests" / "cases" / "benches"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+REVERSED = pytest.mark.xfail(strict=True, reason=(
+    "benches/mirror_n114.sp: ngspice takes '> abs(error2)' in the 'let worst' line as output redirection, "
+    "so worst is abs(error1) whenever error1 is not zero and a larger out2 error is not seen"))
+
+
+def simulate(folder, bench, cell=None, gains=()):
+    """Run the bench the way signoff does, with vdd and the cell placed after the title line."""
+    title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    lines = [title, ".param vdd=1.2"]
+    if gains:
+        lines.append(".param " + " ".join(f"gain{number}={gain}" for number, gain in enumerate(gains, 1)))
+    if cell:
+        lines.append(f".include {STAND_INS / cell}.spice")
+    (folder / "run.sp").write_text("\n".join(lines) + "\n" + rest)
+
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return result, figures
+
+
+@pytest.mark.parametrize("bench, cell, gains, expected", [
+    ("mirror_n114", "mos_mirror_n114", (1.03, 4 * 0.99), {"out1_error_pct": 3, "out2_error_pct": -1, "ratio_error_pct": 3}),
+    pytest.param("mirror_n114", "mos_mirror_n114", (1.01, 4 * 0.97),
+                 {"out1_error_pct": 1, "out2_error_pct": -3, "ratio_error_pct": 3}, marks=REVERSED),
+    ("mirror_p8", "mos_mirror_p8", (8 * 0.97,), {"out1_error_pct": -3, "ratio_error_pct": 3}),
+])
+def test_ratio_error(tmp_path, bench, cell, gains, expected):
+    result, figures = simulate(tmp_path, bench, cell, gains)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures == pytest.approx(expected, abs=1e-4)
+
+
+def limit(bench):
+    specs = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]
+    return next(spec["max"] for spec in specs if spec["figure"] == f"{bench}.ratio_error_pct")
+
+
+@pytest.mark.parametrize("bench, cell, errors", [
+    ("mirror_n114", "mos_mirror_n114", ("past", 1)),
+    pytest.param("mirror_n114", "mos_mirror_n114", (1, "past"), marks=REVERSED),
+    ("mirror_p8", "mos_mirror_p8", ("past",)),
+])
+def test_past_limit(tmp_path, bench, cell, errors):
+    errors = [limit(bench) + 0.05 if error == "past" else error for error in errors]
+    ratios = (1, 4) if bench == "mirror_n114" else (8,)
+    gains = [ratio * (1 + error / 100) for ratio, error in zip(ratios, errors)]
+    result, figures = simulate(tmp_path, bench, cell, gains)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["ratio_error_pct"] > limit(bench)
+
+
+@pytest.mark.parametrize("bench", ["mirror_n114", "mirror_p8"])
+def test_no_cell_fails(tmp_path, bench):
+    result, figures = simulate(tmp_path, bench)
+    assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
+    assert "ratio_error_pct" not in figures
