@@ -14,7 +14,7 @@ set num_threads=1
 op
 let error1 = 100 * (-i(Vout1) / 20u - 1)
 let error2 = 100 * (-i(Vout2) / (4 * 20u) - 1)
-let worst = abs(error1) > abs(error2) ? abs(error1) : abs(error2)
+let worst = abs(error1) gt abs(error2) ? abs(error1) : abs(error2)
 echo "out1_error_pct = $&error1"
 echo "out2_error_pct = $&error2"
 echo "ratio_error_pct = $&worst"

@@ -9,17 +9,16 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 STAND_INS = ROOT / "tests" / "cases" / "benches"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
-REVERSED = pytest.mark.xfail(strict=True, reason=(
-    "benches/mirror_n114.sp: ngspice takes '> abs(error2)' in the 'let worst' line as output redirection, "
-    "so worst is abs(error1) whenever error1 is not zero and a larger out2 error is not seen"))
 
 
-def simulate(folder, bench, cell=None, gains=()):
+def simulate(folder, bench, cell=None, gains=(), params=None):
     """Run the bench the way signoff does, with vdd and the cell placed after the title line."""
     title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     lines = [title, ".param vdd=1.2"]
     if gains:
         lines.append(".param " + " ".join(f"gain{number}={gain}" for number, gain in enumerate(gains, 1)))
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
     if cell:
         lines.append(f".include {STAND_INS / cell}.spice")
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + rest)
@@ -33,8 +32,7 @@ def simulate(folder, bench, cell=None, gains=()):
 
 @pytest.mark.parametrize("bench, cell, gains, expected", [
     ("mirror_n114", "mos_mirror_n114", (1.03, 4 * 0.99), {"out1_error_pct": 3, "out2_error_pct": -1, "ratio_error_pct": 3}),
-    pytest.param("mirror_n114", "mos_mirror_n114", (1.01, 4 * 0.97),
-                 {"out1_error_pct": 1, "out2_error_pct": -3, "ratio_error_pct": 3}, marks=REVERSED),
+    ("mirror_n114", "mos_mirror_n114", (1.01, 4 * 0.97), {"out1_error_pct": 1, "out2_error_pct": -3, "ratio_error_pct": 3}),
     ("mirror_p8", "mos_mirror_p8", (8 * 0.97,), {"out1_error_pct": -3, "ratio_error_pct": 3}),
 ])
 def test_ratio_error(tmp_path, bench, cell, gains, expected):
@@ -50,7 +48,7 @@ def limit(bench):
 
 @pytest.mark.parametrize("bench, cell, errors", [
     ("mirror_n114", "mos_mirror_n114", ("past", 1)),
-    pytest.param("mirror_n114", "mos_mirror_n114", (1, "past"), marks=REVERSED),
+    ("mirror_n114", "mos_mirror_n114", (1, "past")),
     ("mirror_p8", "mos_mirror_p8", ("past",)),
 ])
 def test_past_limit(tmp_path, bench, cell, errors):
@@ -65,5 +63,32 @@ def test_past_limit(tmp_path, bench, cell, errors):
 @pytest.mark.parametrize("bench", ["mirror_n114", "mirror_p8"])
 def test_no_cell_fails(tmp_path, bench):
     result, figures = simulate(tmp_path, bench)
+    assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
+    assert "ratio_error_pct" not in figures
+
+
+@pytest.mark.parametrize("units", [24, 12])
+@pytest.mark.parametrize("error, rbase", [(3, "50k"), (-3, "50k"), (2, "1meg")])
+def test_array_error(tmp_path, units, error, rbase):
+    bench = f"hbt_array_{units}"
+    result, figures = simulate(tmp_path, bench, bench, (units * (1 + error / 100),), {"rbase": rbase})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["array_error_pct"] == pytest.approx(error, abs=1e-4)
+    assert figures["ratio_error_pct"] == pytest.approx(abs(error), abs=1e-4)
+    assert figures["replica_ua"] < 100
+
+
+@pytest.mark.parametrize("units", [24, 12])
+def test_array_past_limit(tmp_path, units):
+    bench = f"hbt_array_{units}"
+    gain = units * (1 + (limit(bench) + 0.05) / 100)
+    result, figures = simulate(tmp_path, bench, bench, (gain,), {"rbase": "50k"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["ratio_error_pct"] > limit(bench)
+
+
+@pytest.mark.parametrize("units", [24, 12])
+def test_array_no_cell_fails(tmp_path, units):
+    result, figures = simulate(tmp_path, f"hbt_array_{units}")
     assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
     assert "ratio_error_pct" not in figures

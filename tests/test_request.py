@@ -29,6 +29,13 @@ def waitlessrf(*arguments):
     ("mirror_dummies_text", "dummies"),
     ("ring_inner_width_under", "inner_width"),
     ("ring_width_over", "width"),
+    ("mirror_w_nan", "w"),
+    ("hbt_nokit", "device"),
+    ("hbt_units_odd", "units"),
+    ("hbt_emitters_over", "emitters"),
+    ("hbt_unknown_field", "spacing"),
+    ("unknown_type", "type"),
+    ("abutment_misnamed", "cell"),
     ("not_toml", "file"),
     ("absent", "file"),
 ])

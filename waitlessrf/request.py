@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -42,12 +43,13 @@ def _nm(path, name, value):
             text = float(text)
         except ValueError:
             raise RequestError(path, name, f"'{value}' is not a size in um") from None
-    if isinstance(text, bool) or not isinstance(text, (int, float)):
+    if isinstance(text, bool) or not isinstance(text, (int, float)) or not math.isfinite(text):
         raise RequestError(path, name, f"'{value}' is not a size in um")
     nm = text * 1000.0
     grid = kit.MANUFACTURING_GRID_NM
+    shown = value if isinstance(value, str) else f"{value} um"
     if abs(nm / grid - round(nm / grid)) > 1e-6:
-        raise RequestError(path, name, f"{value} um is off the {grid} nm manufacturing grid")
+        raise RequestError(path, name, f"{shown} is off the {grid} nm manufacturing grid")
     return int(round(nm))
 
 
