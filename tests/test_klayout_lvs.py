@@ -14,16 +14,16 @@ CELL = "mos_mirror_n114"
 
 
 def test_pass_summary():
-    assert verdict((LOGS / "pass.log").read_text()) == "Comparison mode: PASS (netlists match)."
+    assert verdict((LOGS / "pass.txt").read_text()) == "Comparison mode: PASS (netlists match)."
 
 
 def test_fail_summary():
     with pytest.raises(LvsError, match="FAIL"):
-        verdict((LOGS / "fail.log").read_text())
+        verdict((LOGS / "fail.txt").read_text())
 
 
 def test_no_summary():
-    log = (LOGS / "pass.log").read_text().split("Important Summary")[0]
+    log = (LOGS / "pass.txt").read_text().split("Important Summary")[0]
     with pytest.raises(LvsError, match="no summary"):
         verdict(log)
 
