@@ -73,7 +73,7 @@ Only the primitive library is being built now, so almost none of these tests and
 Cases from a second review
 --------------------------
 
-A second review, made by reading the plan, raised three cases. The project worked each by hand against the plan and the kit's models. For the first it also ran one stage of 24 npn13G2 units with an ideal current load and an ideal feedback resistor of 363 ohm at slow_cold, scaled with the rppd corner and temperature. The figures for the other two come from single sg13_lv_pmos and sg13_lv_nmos devices. All three cases hold for the plan.
+A second review, made by reading the plan, raised three cases. Each case was worked by calculation against the plan and the kit's models. For the first, the study ``python3 studies/slow_hot_stage.py`` simulates one stage of 24 npn13G2 units with an ideal current load, ideal coupling capacitors and an ideal feedback resistor of 363 ohm at slow_cold, scaled with the kit's rppd to the other corners. Its figures are quoted below. The figures for the other two cases come from single sg13_lv_pmos and sg13_lv_nmos devices in operating point runs. All three cases hold for the plan.
 
 .. list-table::
    :header-rows: 1

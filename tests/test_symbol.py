@@ -1,6 +1,8 @@
 import re
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -111,3 +113,19 @@ def test_bad_pins(pins):
 def test_file_name_must_match_cell(tmp_path):
     with pytest.raises(ValueError):
         write_symbol(tmp_path / "other.sym", CELL, PINS)
+
+
+def test_built_symbol_matches_subckt(tmp_path):
+    build = tmp_path / "build"
+    cell = "mos_mirror_n114"
+    root = Path(__file__).resolve().parent.parent
+    run = subprocess.run([sys.executable, "-m", "waitlessrf", "build", f"requests/{cell}.toml", "--build", str(build)],
+                         cwd=root, env=tool_env(), capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    folder = build / cell
+    ports = next(line.split()[2:] for line in (folder / f"{cell}.spice").read_text().splitlines()
+                 if line.startswith(f".subckt {cell} "))
+    centers = pin_centers((folder / f"{cell}.sym").read_text())
+    nodes = netlist_instance(tmp_path, schematic(f"{cell}.sym", centers), folder)
+    assert nodes[1:-1] == [f"net_{port}" for port in ports]
+    assert nodes[-1] == cell

@@ -1,0 +1,102 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "build" / "studies" / "slow_hot_stage"
+UNITS = 24
+RF_SLOW_COLD = 363.0
+
+CORNERS = {
+    "slow_cold": {"mos": "mos_ss", "res": "res_wcs", "hbt": "hbt_wcs", "temp": -40},
+    "slow_hot": {"mos": "mos_ss", "res": "res_wcs", "hbt": "hbt_wcs", "temp": 125},
+    "fast_hot": {"mos": "mos_ff", "res": "res_bcs", "hbt": "hbt_bcs", "temp": 125},
+}
+CASES = [("slow_cold", 3.5), ("slow_hot", 3.5), ("fast_hot", 4.3), ("fast_hot", 4.66)]
+
+MEASURED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def ngspice(name, text):
+    path = FOLDER / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=FOLDER, capture_output=True, text=True, timeout=300)
+    values = {key: float(value) for key, value in MEASURED.findall(result.stdout)}
+    if result.returncode != 0 or not values:
+        raise RuntimeError(f"{name}: ngspice failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return values
+
+
+def rppd(corner):
+    values = CORNERS[corner]
+    return ngspice(f"rppd_{corner}", f"""rppd value
+.lib cornerRES.lib {values['res']}
+.temp {values['temp']}
+V1 a 0 1
+X1 a 0 0 rppd w=2u l=10u
+.control
+set num_threads=1
+op
+let ohms = -1 / i(V1)
+echo "ohms = $&ohms"
+.endc
+.end
+""")["ohms"]
+
+
+def stage(corner, current_ma, rf):
+    values = CORNERS[corner]
+    units = "\n".join(f"XQ{index} c b 0 0 npn13G2 Nx=1" for index in range(1, UNITS + 1))
+    # ideal load, feedback resistor and coupling capacitors, as the second review assumed
+    return ngspice(f"stage_{corner}_{current_ma}", f"""common-emitter stage of {UNITS} npn13G2 units
+.lib cornerMOSlv.lib {values['mos']}
+.lib cornerRES.lib {values['res']}
+.lib cornerHBT.lib {values['hbt']}
+.temp {values['temp']}
+Iload 0 c {current_ma}m
+Rf c b {rf}
+{units}
+Vs source 0 dc 0 ac 1
+Rs source p1 50
+Cin p1 b 1n
+Cout c p2 1n
+Rl p2 0 50
+.control
+set num_threads=1
+op
+let vc = v(c)
+echo "vc = $&vc"
+ac lin 71 3.1G 4.85G
+let s21 = db(2 * v(p2))
+let s11 = db(2 * v(p1) - 1)
+meas ac s21_min_db min s21
+meas ac s11_max_db max s11
+.endc
+.end
+""")
+
+
+def main():
+    if FOLDER.exists():
+        shutil.rmtree(FOLDER)
+    FOLDER.mkdir(parents=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit, FOLDER / ".spiceinit")
+    os.environ["PDK"] = "ihp-sg13g2"
+
+    reference = rppd("slow_cold")
+    print("| corner | Ic | RF | Vc | S21 least | S11 greatest |")
+    print("|---|---|---|---|---|---|")
+    for corner, current in CASES:
+        rf = RF_SLOW_COLD * rppd(corner) / reference
+        result = stage(corner, current, rf)
+        print(f"| {corner} | {current} mA | {rf:.0f} ohm | {result['vc']:.3f} V | "
+              f"{result['s21_min_db']:.2f} dB | {result['s11_max_db']:.2f} dB |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
