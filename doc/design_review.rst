@@ -73,7 +73,7 @@ Only the primitive library is being built now, so almost none of these tests and
 Cases from a second review
 --------------------------
 
-A second review, made by reading the plan, raised three cases. Each case was worked by calculation against the plan and the kit's models. For the first, the study ``python3 studies/slow_hot_stage.py`` simulates one stage of 24 npn13G2 units with an ideal current load, ideal coupling capacitors and an ideal feedback resistor of 363 ohm at slow_cold, scaled with the kit's rppd to the other corners. Its figures are quoted below. The figures for the other two cases come from single sg13_lv_pmos and sg13_lv_nmos devices in operating point runs. All three cases hold for the plan.
+A second review, made by reading the plan, raised three cases. Each case was worked by calculation against the plan and the kit's models. For the first, the study ``python3 studies/slow_hot_stage.py`` simulates one stage of 24 npn13G2 units with an ideal current load, ideal coupling capacitors and an ideal feedback resistor of 363 ohm at slow_cold, scaled with the kit's rppd to the other corners. The same script also runs the single sg13_lv_pmos and sg13_lv_nmos devices behind the figures of the other two cases, and all figures below are its output. All three cases hold for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ A second review, made by reading the plan, raised three cases. Each case was wor
      - high
      - The bias cell sinks the scaled Iref from the reference drain, and a cascode biased from the replica or an amplifier holds that drain at the replica's voltage and drives the gate line.
      - The op bench prints the load current against M times the reference current at every corner. A loop-gain run of the bias cell at the three corners, and the wake bench.
-   * - The wake bench applies one edge from the settled off state. After a short sleep the core's gate lines float with part of their charge, so the start-up may inject nothing, and the boost timer may not have reset. A core line 150 mV low carries about 1.5 % of its current at 27 C and 0.2 % at slow_cold, and without the boost R4's slewing returns.
+   * - The wake bench applies one edge from the settled off state. After a short sleep the core's gate lines float with part of their charge, so the start-up may inject nothing, and the boost timer may not have reset. A core NMOS of W/L 400 at 50 uA carries about 1.0 % of its current at 27 C and 0.25 % at slow_cold when its line is 150 mV low, and without the boost R4's slewing returns.
      - high
      - With en low, the core's gate lines, the start-up's sense node and the boost timer are driven to defined off states.
      - The wake bench prints settle_ns after the first edge and after sleeps of 10 ns, 100 ns, 1 us and 10 us, and the wake_up row judges every value.

@@ -79,6 +79,50 @@ meas ac s11_max_db max s11
 """)
 
 
+def pmos_shortfall(length):
+    """Load PMOS current at 0.25 V source-drain against 0.62 V, at slow_cold with the gate line at 0.52 V."""
+    return ngspice(f"pmos_{length}", f"""load PMOS at two drain voltages
+.lib cornerMOSlv.lib mos_ss
+.temp -40
+Vs s 0 1.14
+Vg g 0 0.52
+Vd d 0 0.89
+XM1 d g s s sg13_lv_pmos w=10u l={length}u ng=1
+.control
+set num_threads=1
+op
+let low = -i(Vd)
+alter Vd 0.52
+op
+let shortfall = 100 * (1 - op1.low / -i(Vd))
+echo "shortfall_pct = $&shortfall"
+.endc
+.end
+""")["shortfall_pct"]
+
+
+def nmos_share(mos, temp):
+    """Drain current of a weak-inversion core NMOS (W/L 400) 150 mV below the gate voltage that carries 50 uA, as a share."""
+    return ngspice(f"nmos_{mos}_{temp}", f"""core NMOS 150 mV below its operating gate voltage
+.lib cornerMOSlv.lib {mos}
+.temp {temp}
+Vd d 0 0.5
+Vg g 0 0
+XM1 d g 0 0 sg13_lv_nmos w=200u l=0.5u ng=10
+.control
+set num_threads=1
+dc Vg 0 0.9 0.001
+let id = -i(Vd)
+meas dc vgate find v(g) when id=50u
+let vlow = vgate - 0.15
+meas dc ilow find id at=vlow
+let share = 100 * ilow / 50u
+echo "share_pct = $&share"
+.endc
+.end
+""")["share_pct"]
+
+
 def main():
     if FOLDER.exists():
         shutil.rmtree(FOLDER)
@@ -95,6 +139,18 @@ def main():
         result = stage(corner, current, rf)
         print(f"| {corner} | {current} mA | {rf:.0f} ohm | {result['vc']:.3f} V | "
               f"{result['s21_min_db']:.2f} dB | {result['s11_max_db']:.2f} dB |")
+
+    print()
+    print("| load PMOS L | current short at 0.25 V against 0.62 V |")
+    print("|---|---|")
+    for length in (0.13, 0.3, 0.5, 1.0, 2.0):
+        print(f"| {length} um | {pmos_shortfall(length):.1f} % |")
+
+    print()
+    print("| corner | core NMOS current 150 mV low, share of 50 uA |")
+    print("|---|---|")
+    for label, mos, temp in (("tt", "mos_tt", 27), ("slow_cold", "mos_ss", -40)):
+        print(f"| {label} | {nmos_share(mos, temp):.2f} % |")
     return 0
 
 
