@@ -118,3 +118,39 @@ The mirror and array benches run at every corner on the extracted netlists and p
      - hbt_array_24, hbt_array_12
      - 100 uA into the diode-connected replica, array collector at 0.75 vdd
      - ratio_error_pct against N times the replica's collector current, at most 5
+
+Results
+-------
+
+These figures come from ``signoff run signoff/primitives.toml`` on commit a423326, on the extracted netlists. The worst corner of every row was fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring capacitance
+     - worst ratio error
+     - least over the corners
+   * - mos_mirror_n114
+     - 267.0 um²
+     - 13.3 fF
+     - 4.15 %
+     - 0.40 %
+   * - mos_mirror_p8
+     - 262.8 um²
+     - 19.5 fF
+     - 1.17 %
+     - 0.02 %
+   * - hbt_array_24
+     - 1911.3 um²
+     - 86.1 fF
+     - 0.93 %
+     - 0.02 %
+   * - hbt_array_12
+     - 1204.7 um²
+     - 51.9 fF
+     - 0.94 %
+     - 0.02 %
+
+The NMOS mirror's error comes from the outputs' drain voltage, vdd/2, against the diode-connected reference at its gate voltage, and it grows with temperature. Its 4.15 % stands close to the 5 % row.
