@@ -30,6 +30,7 @@ def waitlessrf(*arguments):
     ("ring_inner_width_under", "inner_width"),
     ("ring_width_over", "width"),
     ("mirror_w_nan", "w"),
+    ("mirror_w_narrow_odd", "w"),
     ("hbt_nokit", "device"),
     ("hbt_units_odd", "units"),
     ("hbt_emitters_over", "emitters"),
@@ -51,7 +52,7 @@ def test_rejected(tmp_path, name, field):
     assert not build.exists() or not any(build.iterdir())
 
 
-@pytest.mark.parametrize("name", ["mirror_low", "mirror_high", "ring_low", "ring_high"])
+@pytest.mark.parametrize("name", ["mirror_low", "mirror_high", "mirror_w_narrow_even", "ring_low", "ring_high"])
 def test_accepted_at_limits(name):
     result = waitlessrf("check", f"{CASES}/{name}.toml")
     assert result.returncode == 0, result.stderr

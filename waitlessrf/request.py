@@ -91,6 +91,10 @@ def _check_mos_mirror(path, data):
     out = {"device": device}
     out["w_nm"] = _nm(path, "w", _require(path, data, "w", object))
     _in_range(path, "w", out["w_nm"], *kit.MOS_FINGER_WIDTH_NM, unit=" nm")
+
+    # the kit's PCell draws a finger under 0.3 um without contacts unless it is a multiple of 10 nm
+    if out["w_nm"] < 300 and out["w_nm"] % 10:
+        raise RequestError(path, "w", f"a finger of {out['w_nm']} nm, under 300 nm, must be a multiple of 10 nm")
     out["l_nm"] = _nm(path, "l", _require(path, data, "l", object))
     _in_range(path, "l", out["l_nm"], *kit.MOS_LENGTH_NM, unit=" nm")
     fingers = _require(path, data, "fingers", int)

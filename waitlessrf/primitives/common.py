@@ -4,7 +4,6 @@ from pathlib import Path
 
 from .. import kit
 from ..magic import Rect, MagicScript, CONTACT_SIZE
-from ..spice import Subcircuit
 
 NTAP_INSET = 350
 

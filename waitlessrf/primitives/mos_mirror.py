@@ -75,10 +75,12 @@ def build(request, root):
     core = load_cores(root / "devices" / request.name, [name])[name]
     metal = sorted(boxes(core, "8/0"), key=lambda rect: rect.x1)
     gates = sorted(boxes(core, "5/0"), key=lambda rect: rect.x1)
-    active = max(boxes(core, "1/0"), key=lambda rect: rect.width * rect.height)
+    # narrow fingers have contact landings taller than the channel, so take the whole Activ extent
+    diffusion = boxes(core, "1/0")
+    active = Rect(min(box.x1 for box in diffusion), min(box.y1 for box in diffusion),
+                  max(box.x2 for box in diffusion), max(box.y2 for box in diffusion))
     sources = metal[0::2]
     drains = metal[1::2]
-    height = active.height
     pitch = active.width + UNIT_GAP
 
     nets = drain_nets(data["ratios"])
@@ -91,7 +93,7 @@ def build(request, root):
     x0 = round_up(inner_x) - active.x1
     rail = Rect(x0 + active.x1, y0 + active.y1 - RAIL_GAP - RAIL_WIDTH,
                 x0 + active.x1 + (len(slots) - 1) * pitch + active.width, y0 + active.y1 - RAIL_GAP)
-    bar_y1 = y0 + active.y2 + POLY_BAR_GAP
+    bar_y1 = y0 + max(active.y2 + POLY_BAR_GAP, max(gate.y2 for gate in gates))
     bar_y2 = bar_y1 + POLY_BAR_HEIGHT
     track_y = [round_up(bar_y2 + 50 + VIA_PAD + TRACK_PITCH * index) for index in range(len(nets))]
 
@@ -111,6 +113,9 @@ def build(request, root):
 
         # gate bar and contacts
         bar = Rect(gates[0].x1 + dx, bar_y1, gates[-1].x2 + dx, bar_y2)
+        for gate in gates:
+            if gate.y2 + y0 < bar_y1:
+                script.paint("poly", Rect(gate.x1 + dx, gate.y2 + y0 - 10, gate.x2 + dx, bar_y1 + 10))
         script.paint("poly", bar)
         script.contact("pc", bar.grown(-70))
         if net == "dummy":

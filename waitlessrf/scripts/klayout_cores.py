@@ -1,12 +1,11 @@
-# Run as: klayout -zz -r klayout_cores.py -rd specs=FILE.json -rd out=DIR
-# Writes DIR/CORE.gds and DIR/CORE.json (layer boxes of the flattened core) for each core in FILE.json.
 import json
 import sys
 from pathlib import Path
 
 import pya
 
-specs = json.loads(Path(specs).read_text())  # noqa: F821 (set by -rd)
+# specs and out are set by klayout's -rd options
+specs = json.loads(Path(specs).read_text())  # noqa: F821
 outdir = Path(out)  # noqa: F821
 outdir.mkdir(parents=True, exist_ok=True)
 
@@ -30,9 +29,9 @@ for name, spec in specs.items():
     top = layout.create_cell(name)
     top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
     top.flatten(True)
-    for index in list(layout.each_cell()):
-        if index.cell_index() != top.cell_index():
-            layout.delete_cell(index.cell_index())
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index():
+            layout.delete_cell(cell.cell_index())
 
     shapes = {}
     for layer in layout.layer_indexes():
