@@ -13,7 +13,6 @@ METAL_ENCLOSURE = 50
 
 VIA_LAYERS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIA_TYPES = {1: "via1", 2: "via2", 3: "via3", 4: "via4"}
-VIA_SIZE = 190
 VIA_TILE = 290
 VIA_PAD = 390
 
@@ -110,15 +109,18 @@ class MagicScript:
         self.paint("metal1", rect.grown(METAL_ENCLOSURE))
         self.paint(kind, rect)
 
-    def via(self, x, y, bottom, top):
-        """A stack of single vias centred at (x, y) from metal `bottom` up to metal `top` (1 to 5)."""
+    def via(self, x, y, bottom, top, pads=True):
+        """A stack of single vias centred at (x, y) from metal `bottom` up to metal `top` (1 to 5).
+
+        Without pads the via tile's own metal is the landing, for tight spots."""
         half_tile = VIA_TILE // 2
         half_pad = VIA_PAD // 2
         for level in range(bottom, top):
             tile = Rect(x - half_tile, y - half_tile, x + half_tile, y + half_tile)
             pad = Rect(x - half_pad, y - half_pad, x + half_pad, y + half_pad)
-            self.paint(VIA_LAYERS[level - 1], pad)
-            self.paint(VIA_LAYERS[level], pad)
+            if pads:
+                self.paint(VIA_LAYERS[level - 1], pad)
+                self.paint(VIA_LAYERS[level], pad)
             self.paint(VIA_TYPES[level], tile)
 
     def pin(self, net, layer, rect):

@@ -62,10 +62,9 @@ def placement(units, rows, columns, pitch_x, pitch_y):
 
 
 def via(script, level, x, y):
-    # The tile's own metals are the pads. MagicScript.via's wider pads on a collector or base bar
-    # would come within 0.21 um of the emitter's Metal2.
-    half = VIA_TILE // 2
-    script.paint(f"via{level}", Rect(x - half, y - half, x + half, y + half))
+    # MagicScript.via's wider pads on a collector or base bar would come within 0.21 um of
+    # the emitter's Metal2, so the tile's own metals land the via
+    script.via(x, y, level, level + 1, pads=False)
 
 
 def build(request, root):
