@@ -13,6 +13,13 @@ MOS_DEVICES = {
 HBT_DEVICES = {
     "npn13G2": {"pcell": "npn13G2"},
 }
+RES_DEVICES = {
+    "rppd": {"pcell": "rppd"},
+    "rsil": {"pcell": "rsil"},
+}
+CAP_DEVICES = {
+    "cap_cmim": {"pcell": "cmim"},
+}
 
 # ranges of the kit's PCells and models, in nm
 MOS_FINGER_WIDTH_NM = (150, 10000)
@@ -21,6 +28,10 @@ MOS_FINGERS = (1, 32)
 NPN_EMITTERS = (1, 10)
 NPN_EMITTER_LENGTH_NM = 900
 NPN_EMITTER_WIDTH_NM = 70
+RES_WIDTH_NM = (500, 10000)
+RES_LENGTH_NM = (500, 100000)
+MIM_SIDE_NM = (1140, 75000)
+MIM_AREA_UM2 = (1.3, 5625.0)
 
 
 def pdk_root():

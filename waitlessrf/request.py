@@ -135,6 +135,72 @@ def _check_hbt_array(path, data):
     return out
 
 
+def _check_hbt_pair(path, data):
+    device = _require(path, data, "device", str)
+    if device not in kit.HBT_DEVICES:
+        raise RequestError(path, "device", f"unknown device '{device}' for an hbt_pair")
+    out = {"device": device}
+    units = _require(path, data, "units", list)
+    if len(units) != 2:
+        raise RequestError(path, "units", f"needs the units of side 1 and side 2, not {len(units)} numbers")
+    for value in units:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise RequestError(path, "units", f"'{value}' is not a positive integer")
+    if units[0] % 2 and units[1] % 2:
+        raise RequestError(path, "units", f"{units[0]} and {units[1]} are both odd; only one side can take the centre")
+    if sum(units) > 48:
+        raise RequestError(path, "units", f"{sum(units)} units in all, more than 48")
+    out["units"] = units
+    emitters = _require(path, data, "emitters", int)
+    _in_range(path, "emitters", emitters, *kit.NPN_EMITTERS)
+    out["emitters"] = emitters
+    out["dummies"] = _dummies(path, data)
+    out["ring"] = _ring(path, data, ("ptap",))
+    return out
+
+
+def _check_res_array(path, data):
+    device = _require(path, data, "device", str)
+    if device not in kit.RES_DEVICES:
+        raise RequestError(path, "device", f"unknown device '{device}' for a res_array")
+    out = {"device": device}
+    out["w_nm"] = _nm(path, "w", _require(path, data, "w", object))
+    _in_range(path, "w", out["w_nm"], *kit.RES_WIDTH_NM, unit=" nm")
+    out["l_nm"] = _nm(path, "l", _require(path, data, "l", object))
+    _in_range(path, "l", out["l_nm"], *kit.RES_LENGTH_NM, unit=" nm")
+    segments = _require(path, data, "segments", int)
+    _in_range(path, "segments", segments, 1, 32)
+    out["segments"] = segments
+    connection = _require(path, data, "connection", str)
+    if connection not in ("series", "parallel"):
+        raise RequestError(path, "connection", f"'{connection}' is not series or parallel")
+    out["connection"] = connection
+    out["dummies"] = _dummies(path, data)
+    out["ring"] = _ring(path, data, ("ptap",))
+    return out
+
+
+def _check_cap_array(path, data):
+    device = _require(path, data, "device", str)
+    if device not in kit.CAP_DEVICES:
+        raise RequestError(path, "device", f"unknown device '{device}' for a cap_array")
+    out = {"device": device}
+    out["w_nm"] = _nm(path, "w", _require(path, data, "w", object))
+    _in_range(path, "w", out["w_nm"], *kit.MIM_SIDE_NM, unit=" nm")
+    out["l_nm"] = _nm(path, "l", _require(path, data, "l", object))
+    _in_range(path, "l", out["l_nm"], *kit.MIM_SIDE_NM, unit=" nm")
+    area = out["w_nm"] * out["l_nm"] / 1e6
+    low, high = kit.MIM_AREA_UM2
+    if not low <= area <= high:
+        raise RequestError(path, "l", f"a unit of {area:g} um2 is outside the kit's MIM area range {low} to {high} um2")
+    for key in ("rows", "columns"):
+        value = _require(path, data, key, int)
+        _in_range(path, key, value, 1, 16)
+        out[key] = value
+    out["ring"] = _ring(path, data, ("ptap",))
+    return out
+
+
 def _check_guard_ring(path, data):
     out = {}
     out["ring"] = _ring(path, data, RING_KINDS)
@@ -165,6 +231,9 @@ def _check_abutment(path, data):
 CHECKERS = {
     "mos_mirror": _check_mos_mirror,
     "hbt_array": _check_hbt_array,
+    "hbt_pair": _check_hbt_pair,
+    "res_array": _check_res_array,
+    "cap_array": _check_cap_array,
     "guard_ring": _check_guard_ring,
     "abutment": _check_abutment,
 }
@@ -186,6 +255,9 @@ def load(path):
     known = {
         "mos_mirror": {"type", "device", "w", "l", "fingers", "ratios", "dummies", "ring"},
         "hbt_array": {"type", "device", "units", "emitters", "dummies", "ring"},
+        "hbt_pair": {"type", "device", "units", "emitters", "dummies", "ring"},
+        "res_array": {"type", "device", "w", "l", "segments", "connection", "dummies", "ring"},
+        "cap_array": {"type", "device", "w", "l", "rows", "columns", "ring"},
         "guard_ring": {"type", "ring", "inner_width", "inner_height", "width"},
         "abutment": {"type", "cell", "arrangement"},
     }[kind]

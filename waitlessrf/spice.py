@@ -8,7 +8,7 @@ def si(value_nm):
 
 
 # kit devices that LVS netlists (CDL) write as elements rather than subcircuit calls
-CDL_ELEMENTS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "npn13G2": "Q"}
+CDL_ELEMENTS = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "npn13G2": "Q", "rppd": "R", "rsil": "R", "cap_cmim": "C"}
 
 
 @dataclass
