@@ -11,7 +11,7 @@ LVS_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
 SOURCES := $(wildcard waitlessrf/*.py waitlessrf/*/*.py)
 CONFIGS := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all lvs rings pytest signoff test pending clean
+.PHONY: all lvs rings layout pytest signoff test pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -36,6 +36,16 @@ build/rings/%.ok: build/$$*/$$*.gds
 	$(PYTHON) -m waitlessrf.checks.ring_net build/$*/$*.gds ring
 	touch $@
 
+layout: $(foreach cell,$(CELLS),build/layout/$(cell).ok)
+
+# the guard-ring check takes the ring kind that the cell's request names
+build/layout/%.ok: build/$$*/$$*.gds requests/$$*.toml
+	mkdir -p build/layout
+	kind=$$($(PYTHON) -m waitlessrf ring requests/$*.toml) && \
+	$(PYTHON) -m waitlessrf.checks.guard_ring build/$*/$*.gds --ring $$kind
+	$(PYTHON) -m waitlessrf.checks.pin_grid build/$*/$*.gds
+	touch $@
+
 pytest:
 	$(PYTHON) -m pytest -q
 
@@ -45,7 +55,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: all lvs rings
+test: all lvs rings layout
 	$(MAKE) pytest
 	$(MAKE) signoff
 	$(MAKE) pending

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -11,7 +12,7 @@ STAND_INS = ROOT / "tests" / "cases" / "benches"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 
 
-def simulate(folder, bench, cell=None, gains=(), params=None):
+def simulate(folder, bench, cell=None, gains=(), params=None, temperature=None):
     """Run the bench the way signoff does, with vdd and the cell placed after the title line."""
     title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     lines = [title, ".param vdd=1.2"]
@@ -19,6 +20,8 @@ def simulate(folder, bench, cell=None, gains=(), params=None):
         lines.append(".param " + " ".join(f"gain{number}={gain}" for number, gain in enumerate(gains, 1)))
     if params:
         lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
     if cell:
         lines.append(f".include {STAND_INS / cell}.spice")
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + rest)
@@ -92,3 +95,42 @@ def test_array_no_cell_fails(tmp_path, units):
     result, figures = simulate(tmp_path, f"hbt_array_{units}")
     assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
     assert "ratio_error_pct" not in figures
+
+
+def dvbe_limits():
+    specs = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]
+    spec = next(spec for spec in specs if spec["figure"] == "hbt_pair_1to8.dvbe_error_pct")
+    return spec["min"], spec["max"]
+
+
+@pytest.mark.parametrize("temperature", [-40, 27, 125])
+def test_pair_dvbe_ideal(tmp_path, temperature):
+    result, figures = simulate(tmp_path, "hbt_pair_1to8", "hbt_pair_1to8", (8,), temperature=temperature)
+    assert result.returncode == 0, result.stdout + result.stderr
+    vt_mv = 1000 * 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
+    assert figures["ideal_mv"] == pytest.approx(vt_mv * math.log(8), rel=1e-5)
+    assert figures["dvbe_mv"] == pytest.approx(figures["ideal_mv"], rel=1e-4)
+    assert figures["dvbe_error_pct"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("side", ["min", "max"])
+def test_pair_dvbe_past_limit(tmp_path, side):
+    low, high = dvbe_limits()
+    bound = low - 0.05 if side == "min" else high + 0.05
+    ratio = 8 ** (1 + bound / 100)
+    result, figures = simulate(tmp_path, "hbt_pair_1to8", "hbt_pair_1to8", (ratio,))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["dvbe_error_pct"] == pytest.approx(bound, abs=0.01)
+    assert not low <= figures["dvbe_error_pct"] <= high
+
+
+def test_pair_sides_swapped(tmp_path):
+    result, figures = simulate(tmp_path, "hbt_pair_1to8", "hbt_pair_1to8", (1 / 8,))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["dvbe_error_pct"] == pytest.approx(-200, abs=0.01)
+
+
+def test_pair_no_cell_fails(tmp_path):
+    result, figures = simulate(tmp_path, "hbt_pair_1to8")
+    assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
+    assert "dvbe_error_pct" not in figures

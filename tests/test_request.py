@@ -37,6 +37,11 @@ def waitlessrf(*arguments):
     ("hbt_unknown_field", "spacing"),
     ("unknown_type", "type"),
     ("abutment_misnamed", "cell"),
+    ("pair_both_odd", "units"),
+    ("pair_units_over", "units"),
+    ("pair_three_sides", "units"),
+    ("pair_units_zero", "units"),
+    ("pair_ring_ntap", "ring"),
     ("not_toml", "file"),
     ("absent", "file"),
 ])
@@ -52,7 +57,28 @@ def test_rejected(tmp_path, name, field):
     assert not build.exists() or not any(build.iterdir())
 
 
-@pytest.mark.parametrize("name", ["mirror_low", "mirror_high", "mirror_w_narrow_even", "ring_low", "ring_high"])
+@pytest.mark.parametrize("name", ["mirror_low", "mirror_high", "mirror_w_narrow_even", "ring_low", "ring_high",
+                                  "pair_units_high"])
 def test_accepted_at_limits(name):
     result = waitlessrf("check", f"{CASES}/{name}.toml")
     assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("name, kind", [
+    ("requests/mos_mirror_p8.toml", "ntap"),
+    ("requests/mos_mirror_p8_pair.toml", "ntap"),
+    ("requests/hbt_pair_1to8_pair.toml", "ptap"),
+    ("requests/guard_ring_ntap.toml", "ntap"),
+])
+def test_ring_kind(name, kind):
+    result = waitlessrf("ring", name)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == kind
+
+
+def test_ring_kind_of_a_missing_base_fails():
+    path = f"{CASES}/missing_base_pair.toml"
+    result = waitlessrf("ring", path)
+    assert result.returncode != 0
+    assert "missing_base.toml: field 'file'" in result.stderr
+    assert result.stdout == ""

@@ -265,3 +265,14 @@ def load(path):
         if key not in known:
             raise RequestError(path, key, f"is not a field of a {kind} request")
     return Request(path=path, name=path.stem, type=kind, data=CHECKERS[kind](path, data))
+
+
+def ring_kind(path):
+    """The tap ring of a request's cell; an abutment pair carries its base cell's."""
+    request = load(path)
+    if request.type == "abutment":
+        base = Path(path).with_name(f"{request['cell']}.toml")
+        request = load(base)
+        if request.type == "abutment":
+            raise RequestError(base, "type", "an abutment pair of an abutment pair")
+    return request["ring"]

@@ -1,8 +1,9 @@
-from . import guard_ring, mos_mirror, hbt_array, abutment
+from . import guard_ring, mos_mirror, hbt_array, hbt_pair, abutment
 
 BUILDERS = {
     "guard_ring": guard_ring,
     "mos_mirror": mos_mirror,
     "hbt_array": hbt_array,
+    "hbt_pair": hbt_pair,
     "abutment": abutment,
 }

@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
@@ -19,6 +20,7 @@ METAL1_PIN = "8/2"
 METAL2 = "10/0"
 
 PORTS = ["c", "b", "cr", "br", "e", "sub"]
+TRACK_SLOTS = {"c": "c", "cr": "cr", "b": "b", "br": "br", "e": "e"}
 
 
 def core_name(request):
@@ -69,6 +71,29 @@ def via(script, level, x, y):
 
 def build(request, root):
     data = request.data
+    rows, columns = grid(data["units"])
+    core = read_core(request, root)
+    centre, active = placement(data["units"], rows, columns, core.pitch_x, core.pitch_y)
+    roles = {place: ("c", "b") for place in active}
+    roles[centre] = ("cr", "br")
+    replica = centre
+    return draw(request, core, rows, columns, roles, TRACK_SLOTS, ["c", "b", "e"],
+                [("c", "e", "b"), ("b", "e", "c")], PORTS, replica=replica)
+
+
+@dataclass
+class Core:
+    name: str
+    shift: int
+    bbox: Rect
+    base_bar: Rect
+    collector_bar: Rect
+    emitter: Rect
+    pitch_x: int
+    pitch_y: int
+
+
+def read_core(request, root):
     name = core_name(request)
     core = load_cores(Path(root) / "devices" / request.name, [name])[name]
     # core shapes about the middle of its width, where each column's grid line runs
@@ -78,18 +103,29 @@ def build(request, root):
     emitter = boxes(core, METAL2)[0].moved(-shift, 0)
     # rounded down so that the pSD rings of neighbours overlap; a gap under 0.31 um fails pSD.b
     pitch_x, pitch_y = (size - size % kit.PLACEMENT_GRID_NM for size in (bbox.width, bbox.height))
+    return Core(name, shift, bbox, base_bar, collector_bar, emitter, pitch_x, pitch_y)
+
+
+def draw(request, core, rows, columns, roles, slots, full_nets, trunk_sides, ports, replica=None):
+    """Units on a grid of rows and columns, dummy columns at both sides, tracks, trunks, ring and pins.
+
+    roles maps a grid place to the collector and base nets of its unit; every other place is a
+    dummy. slots maps each net to one of the track heights c, cr, b, br, e. Nets in full_nets run
+    the whole row; the others only cross the replica's place, where their pins sit."""
+    data = request.data
+    bbox, emitter = core.bbox, core.emitter
+    pitch_x, pitch_y = core.pitch_x, core.pitch_y
 
     # track heights over a unit's origin
-    stub = collector_bar.centre[0]
-    collector_y, base_y = collector_bar.centre[1], base_bar.centre[1]
-    track = {"e": round_up(emitter.centre[1]), "c": round_up(collector_bar.y2 + TRACK_PITCH - TRACK // 2)}
-    track["cr"] = track["c"] + TRACK_PITCH
-    track["b"] = -round_up(TRACK_PITCH - TRACK // 2 - base_bar.y1)
-    track["br"] = track["b"] - TRACK_PITCH
+    stub = core.collector_bar.centre[0]
+    collector_y, base_y = core.collector_bar.centre[1], core.base_bar.centre[1]
+    height = {"e": round_up(emitter.centre[1]), "c": round_up(core.collector_bar.y2 + TRACK_PITCH - TRACK // 2)}
+    height["cr"] = height["c"] + TRACK_PITCH
+    height["b"] = -round_up(TRACK_PITCH - TRACK // 2 - core.base_bar.y1)
+    height["br"] = height["b"] - TRACK_PITCH
+    track = {net: height[slot] for net, slot in slots.items()}
 
-    rows, columns = grid(data["units"])
     dummies = data["dummies"]
-    centre, active = placement(data["units"], rows, columns, pitch_x, pitch_y)
     total = columns + 2 * dummies
     inset = RING_WIDTH + RING_GAP
     x0, y0 = round_up(inset - bbox.x1), round_up(inset - bbox.y1)
@@ -98,25 +134,19 @@ def build(request, root):
     outer = Rect(0, 0, round_up(xs[-1] + bbox.x2 + inset), round_up(ys[-1] + bbox.y2 + inset))
 
     script = MagicScript(request.name)
-    script.read_gds(f"../devices/{request.name}/{name}.gds")
+    script.read_gds(f"../devices/{request.name}/{core.name}.gds")
     script.open()
-    subcircuit = Subcircuit(request.name, PORTS)
+    subcircuit = Subcircuit(request.name, ports)
     params = netlist_params(request)
     half = VIA_TILE // 2
     count = (emitter.width - VIA_TILE) // EMITTER_VIA_PITCH + 1
     emitter_vias = [emitter.centre[0] + (2 * index - count + 1) * EMITTER_VIA_PITCH // 2 for index in range(count)]
 
-    # units, replica and dummies
+    # units and dummies
     for row, y in enumerate(ys):
         for column, x in enumerate(xs):
-            script.place(name, x - shift, y)
-            place = (row, column - dummies)
-            if place == centre:
-                collector, base = "cr", "br"
-            elif place in active:
-                collector, base = "c", "b"
-            else:
-                collector, base = "e", "e"
+            script.place(core.name, x - core.shift, y)
+            collector, base = roles.get((row, column - dummies), ("e", "e"))
             subcircuit.add("XQ", [collector, base, "e", "sub"], data["device"], **params)
             if collector == "e":
                 script.paint("metal2", Rect(x + stub - half, y + base_y - half, x + stub + half, y + collector_y + half))
@@ -131,35 +161,44 @@ def build(request, root):
                 via(script, 2, x + dx, y + track["e"])
 
     # row tracks on Metal3 and edge trunks on Metal4
-    trunks = [(xs[0] - TRUNK_PITCH, "c"), (xs[0], "e"), (xs[0] + TRUNK_PITCH, "b"),
-              (xs[-1] - TRUNK_PITCH, "b"), (xs[-1], "e"), (xs[-1] + TRUNK_PITCH, "c")]
+    left_nets, right_nets = trunk_sides
+    trunks = [(xs[0] + offset, net) for offset, net in zip((-TRUNK_PITCH, 0, TRUNK_PITCH), left_nets)]
+    trunks += [(xs[-1] + offset, net) for offset, net in zip((-TRUNK_PITCH, 0, TRUNK_PITCH), right_nets)]
     reach = max(TRUNK_PITCH + TRUNK, emitter.x2, -emitter.x1)
     left, right = xs[0] - reach, xs[-1] + reach
-    widths = {"c": TRACK, "b": TRACK, "e": EMITTER_TRACK}
     for y in ys:
-        for net, width in widths.items():
+        for net in full_nets:
+            width = EMITTER_TRACK if net == "e" else TRACK
             script.paint("metal3", Rect(left, y + track[net] - width // 2, right, y + track[net] + width // 2))
+    bottom = ys[0] + min(track[net] for net in full_nets) - TRACK
+    top = ys[-1] + max(track[net] for net in full_nets) + TRACK
     for x, net in trunks:
         width = EMITTER_TRACK if net == "e" else TRUNK
-        script.paint("metal4", Rect(x - width // 2, ys[0] + track["b"] - TRACK, x + width // 2, ys[-1] + track["c"] + TRACK))
+        script.paint("metal4", Rect(x - width // 2, bottom, x + width // 2, top))
         for y in ys:
             steps = [-EMITTER_VIA_OFFSET, EMITTER_VIA_OFFSET] if net == "e" else [0]
             for dx in steps:
                 for dy in steps:
                     via(script, 3, x + dx, y + track[net] + dy)
-    replica_x, replica_y = xs[centre[1] + dummies], ys[centre[0]]
-    for net in ("cr", "br"):
-        script.paint("metal3", Rect(replica_x - pitch_x // 2, replica_y + track[net] - TRACK // 2,
-                                    replica_x + pitch_x // 2, replica_y + track[net] + TRACK // 2))
+    local_nets = [net for net in slots if net not in full_nets]
+    if replica is not None:
+        replica_x, replica_y = xs[replica[1] + dummies], ys[replica[0]]
+        for net in local_nets:
+            script.paint("metal3", Rect(replica_x - pitch_x // 2, replica_y + track[net] - TRACK // 2,
+                                        replica_x + pitch_x // 2, replica_y + track[net] + TRACK // 2))
 
     # ring and pins
     ring_pin = draw_ring(script, outer, RING_WIDTH, data["ring"])
-    pins = [Pin("c", "inout", "metal4", pin_rect(trunks[0][0], ys[-1] + track["c"], TRACK)),
-            Pin("b", "inout", "metal4", pin_rect(trunks[2][0], ys[-1] + track["b"], TRACK)),
-            Pin("cr", "inout", "metal3", pin_rect(replica_x, replica_y + track["cr"], TRACK)),
-            Pin("br", "inout", "metal3", pin_rect(replica_x, replica_y + track["br"], TRACK)),
-            Pin("e", "inout", "metal4", pin_rect(trunks[1][0], ys[-1] + track["e"], EMITTER_TRACK)),
-            Pin("sub", "inout", "metal1", ring_pin)]
+    pins = []
+    for net in ports:
+        if net == "sub":
+            pins.append(Pin("sub", "inout", "metal1", ring_pin))
+        elif net in local_nets:
+            pins.append(Pin(net, "inout", "metal3", pin_rect(replica_x, replica_y + track[net], TRACK)))
+        else:
+            x = next(x for x, trunk_net in trunks if trunk_net == net)
+            size = EMITTER_TRACK if net == "e" else TRACK
+            pins.append(Pin(net, "inout", "metal4", pin_rect(x, ys[-1] + track[net], size)))
     for pin in pins:
         script.pin(pin.net, pin.layer, pin.rect)
     return Built(request.name, script, [subcircuit], pins, outer, shared=["sub"])

@@ -1,0 +1,3 @@
+type = "abutment"
+cell = "missing_base"
+arrangement = "mirrored"
