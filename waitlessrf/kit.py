@@ -31,7 +31,10 @@ NPN_EMITTER_WIDTH_NM = 70
 RES_WIDTH_NM = (500, 10000)
 RES_LENGTH_NM = (500, 100000)
 MIM_SIDE_NM = (1140, 75000)
-MIM_AREA_UM2 = (1.3, 5625.0)
+
+# Under 2.4 um the cmim PCell fits one Vmim across the side and draws its TopMetal1 1.26 um
+# wide, below the 1.64 um of TM1.a. Sides of 2.4 to 75 um keep a unit inside MIM.f and MIM.g.
+MIM_SMALLEST_DRAWN_SIDE_NM = 2400
 
 
 def pdk_root():

@@ -16,6 +16,9 @@ VIA_TYPES = {1: "via1", 2: "via2", 3: "via3", 4: "via4"}
 VIA_TILE = 290
 VIA_PAD = 390
 
+# Magic's tech file for this kit names TopMetal1 metal6
+TOPMETAL1 = "metal6"
+
 
 @dataclass(frozen=True)
 class Rect:

@@ -189,10 +189,11 @@ def _check_cap_array(path, data):
     _in_range(path, "w", out["w_nm"], *kit.MIM_SIDE_NM, unit=" nm")
     out["l_nm"] = _nm(path, "l", _require(path, data, "l", object))
     _in_range(path, "l", out["l_nm"], *kit.MIM_SIDE_NM, unit=" nm")
-    area = out["w_nm"] * out["l_nm"] / 1e6
-    low, high = kit.MIM_AREA_UM2
-    if not low <= area <= high:
-        raise RequestError(path, "l", f"a unit of {area:g} um2 is outside the kit's MIM area range {low} to {high} um2")
+    for key in ("w", "l"):
+        side = out[f"{key}_nm"]
+        if side < kit.MIM_SMALLEST_DRAWN_SIDE_NM:
+            raise RequestError(path, key, f"{side / 1000:g} um is under {kit.MIM_SMALLEST_DRAWN_SIDE_NM / 1000:g} um, "
+                               "where the cmim PCell draws its TopMetal1 under the 1.64 um of TM1.a")
     for key in ("rows", "columns"):
         value = _require(path, data, key, int)
         _in_range(path, key, value, 1, 16)

@@ -1,0 +1,7 @@
+type = "cap_array"
+device = "cap_cmim"
+w = "2.395u"
+l = "10u"
+rows = 2
+columns = 2
+ring = "ptap"
