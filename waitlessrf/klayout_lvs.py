@@ -6,9 +6,14 @@ import sys
 from pathlib import Path
 
 from . import kit
+from .request import RequestError, load
 
 STATUS = re.compile(r"\|\s*Status\s*\|\s*(\w+)\s*\|")
 OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*(.+?)\s*\|")
+
+# The deck merges resistors in series (l summed) and in parallel (m summed) by default, which
+# would pass a wrong segment count, so resistor arrays are compared segment by segment.
+TYPE_OPTIONS = {"res_array": ["--no_series_res", "--no_parallel_res"]}
 
 
 class LvsError(Exception):
@@ -26,7 +31,18 @@ def verdict(log):
     return outcomes[-1]
 
 
-def run(cell, root="build", timeout=900):
+def options(cell, requests="requests"):
+    """The deck's options for the cell's request type; an abutment takes its base cell's."""
+    try:
+        request = load(Path(requests) / f"{cell}.toml")
+    except RequestError as error:
+        raise LvsError(f"no request type for {cell}: {error}") from None
+    if request.type == "abutment":
+        return options(request["cell"], requests)
+    return TYPE_OPTIONS.get(request.type, [])
+
+
+def run(cell, root="build", timeout=900, requests="requests"):
     root = Path(root)
     layout = root / cell / f"{cell}.gds"
     netlist = root / cell / f"{cell}.cdl"
@@ -40,7 +56,7 @@ def run(cell, root="build", timeout=900):
     python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
     deck = kit.klayout_path() / "tech" / "lvs" / "run_lvs.py"
     command = [python, str(deck), f"--layout={layout.resolve()}", f"--netlist={netlist.resolve()}",
-               f"--run_dir={folder.resolve()}", f"--topcell={cell}", "--run_mode=deep"]
+               f"--run_dir={folder.resolve()}", f"--topcell={cell}", "--run_mode=deep", *options(cell, requests)]
     try:
         result = subprocess.run(command, cwd=folder, env=kit.tool_env(), stdin=subprocess.DEVNULL,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)

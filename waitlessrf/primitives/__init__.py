@@ -1,10 +1,11 @@
-from . import guard_ring, mos_mirror, hbt_array, hbt_pair, cap_array, abutment
+from . import guard_ring, mos_mirror, hbt_array, hbt_pair, res_array, cap_array, abutment
 
 BUILDERS = {
     "guard_ring": guard_ring,
     "mos_mirror": mos_mirror,
     "hbt_array": hbt_array,
     "hbt_pair": hbt_pair,
+    "res_array": res_array,
     "cap_array": cap_array,
     "abutment": abutment,
 }
