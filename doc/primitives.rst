@@ -23,7 +23,7 @@ Each primitive is drawn from a request in requests/, a small TOML file named aft
      - the primitive's netlist writer
    * - netlist for the kit's KLayout LVS
      - build/CELL/CELL.cdl
-     - the same writer, with kit devices as M and Q elements
+     - the same writer, with kit devices as M, Q, R and C elements
    * - symbol
      - build/CELL/CELL.sym
      - xschem 3.4 symbol writer, pins in .subckt order
@@ -44,6 +44,12 @@ A request that is not valid TOML, lacks a field, has an unknown field, names an 
      - device (sg13_lv_nmos or sg13_lv_pmos), w (finger width), l, fingers (even), ratios (reference first), dummies, ring (ptap for NMOS, ntap for PMOS)
    * - hbt_array
      - device (npn13G2), units (even), emitters (Nx of each unit), dummies (columns at each side), ring (ptap)
+   * - hbt_pair
+     - device (npn13G2), units (a list of two, at most one of them odd, 48 in all), emitters, dummies, ring (ptap)
+   * - res_array
+     - device (rppd or rsil), w, l (of one segment), segments, connection (series or parallel), dummies (segments at each end), ring (ptap)
+   * - cap_array
+     - device (cap_cmim), w, l (of one unit, 2.4 to 75 um), rows, columns, ring (ptap)
    * - guard_ring
      - ring (ptap or ntap), inner_width, inner_height, width, each on the 0.05 um placement grid
    * - abutment
@@ -81,6 +87,42 @@ hbt_array
    sub     Metal1  substrate, the ring
    ======= ======= ===================================
 
+hbt_pair
+   The units of both sides share one grid and the hbt_array's tracks and trunks. An odd side takes the centre of an odd grid. The point-symmetric pairs of places, nearest the centre first, go to the side with the smaller share of its units placed so far, so that both sides have their centroid at the grid's centre. Four units in a row read 1 2 2 1, and 1:8 is a 3 by 3 grid with side 1 in the middle. Places left over and the dummy columns hold dummies.
+
+   ======= ======= ===================================
+   pin     metal   net
+   ======= ======= ===================================
+   c1      Metal4  collectors of side 1
+   c2      Metal4  collectors of side 2
+   b1      Metal4  bases of side 1
+   b2      Metal4  bases of side 2
+   e       Metal4  all emitters
+   sub     Metal1  substrate, the ring
+   ======= ======= ===================================
+
+res_array
+   Segments stand side by side, each its own rppd or rsil PCell with one segment and no bend. Parallel segments join p along their top heads and n along their bottom heads on Metal1. Series segments are linked at alternate ends, p entering the first at its top. The dummy segments at both ends of the row have both heads tied to the ring.
+
+   ======= ======= ===================================
+   pin     metal   net
+   ======= ======= ===================================
+   p       Metal1  first end of the chain
+   n       Metal1  last end of the chain
+   sub     Metal1  substrate, the ring
+   ======= ======= ===================================
+
+cap_array
+   cap_cmim units stand on a grid with 1 um between their Metal5 bottom plates. A TopMetal1 strap along each row joins the top plates into a trunk on the left side, and a Metal5 strap up each column joins the bottom plates into a trunk below the array. The two plates' wiring crosses only where a row strap passes over the edge of a bottom plate. The netlist puts the top plate first. Units under 2.4 um a side are refused, because the PCell then draws its TopMetal1 narrower than TM1.a allows.
+
+   ======= ========= =================================
+   pin     metal     net
+   ======= ========= =================================
+   top     TopMetal1 top plates
+   bottom  Metal5    bottom plates
+   sub     Metal1    substrate, the ring
+   ======= ========= =================================
+
 guard_ring
    A tap ring with one row of contacts along its middle, and its single pin ring on Metal1.
 
@@ -90,7 +132,19 @@ abutment
 Checks
 ------
 
-``make test`` runs pytest, the kit's KLayout LVS in deep mode on every cell with devices, the ring check on the rings, and ``signoff run`` on signoff/primitives.toml. The kit's run_lvs.py exits 0 on a mismatch as well, so the wrapper reads its summary and fails unless the status is PASS and the netlists match.
+``make test`` runs pytest, the kit's KLayout LVS in deep mode on every cell with devices, the layout checks and the ring check, and ``signoff run`` on signoff/primitives.toml. The kit's run_lvs.py exits 0 on a mismatch as well, so the wrapper reads its summary and fails unless the status is PASS and the netlists match. The kit's deck merges resistors in series and in parallel by default, which would pass a wrong segment count, so resistor arrays and their pairs run with ``--no_series_res --no_parallel_res`` and are compared segment by segment.
+
+The layout checks run on every cell (``make layout``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - passes when
+   * - guard ring (waitlessrf/checks/guard_ring.py)
+     - a tap ring of the kind that the request names is closed in Activ, implant and Metal1, its contacts leave no stretch longer than 2 um, and every device (MOS gate, npn13G2, poly resistor, MIM) lies inside one of its holes. A PMOS mirror's ring is its ntap well tie, and every other cell's is a ptap ring.
+   * - pin grid (waitlessrf/checks/pin_grid.py)
+     - the top cell has pins, each pin is a box with its centre on the 0.05 um placement grid and its edges on the 5 nm manufacturing grid, and each carries exactly one label on its own metal
 
 Neither signoff's LVS nor the kit's KLayout LVS can compare a cell without devices, so the guard rings and their pair are judged by the ring check. It requires a single closed Metal1 net with every contact on Metal1 and Activ and one label, the ring's, in the top cell. The pending list carries this under a tool row.
 
@@ -118,6 +172,18 @@ The mirror and array benches run at every corner on the extracted netlists and p
      - hbt_array_24, hbt_array_12
      - 100 uA into the diode-connected replica, array collector at 0.75 vdd
      - ratio_error_pct against N times the replica's collector current, at most 5
+   * - hbt_pair_1to8
+     - hbt_pair_1to8
+     - 10 uA into each diode-connected side
+     - dvbe_error_pct, the base-emitter voltage difference against VT ln 8 at the corner's temperature, from -5 to 5
+   * - res_array_rf
+     - res_array_rf
+     - vdd/12 across the array
+     - r_ohm, from 300 to 420
+   * - cap_array_5p
+     - cap_array_5p
+     - 1 V at 1 MHz on the top plate, biased at vdd
+     - c_pf from the current into the bottom plate, from 4.4 to 5.7
 
 Results
 -------
@@ -154,3 +220,69 @@ These figures come from ``signoff run signoff/primitives.toml`` on commit a42332
      - 0.02 %
 
 The NMOS mirror's error comes from the outputs' drain voltage, vdd/2, against the diode-connected reference at its gate voltage, and it grows with temperature. Its 4.15 % stands close to the 5 % row.
+
+The pair and array primitives were added later. Their figures come from ``signoff run signoff/primitives.toml`` on commit de0b45f, on the extracted netlists, with the bench figures at tt and at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring capacitance
+     - bench figure at tt
+     - worst corner
+   * - hbt_pair_1to1
+     - 431.0 um²
+     - 28.4 fF
+     -
+     -
+   * - hbt_pair_1to8
+     - 880.3 um²
+     - 70.9 fF
+     - 55.30 mV, 2.81 %
+     - 4.31 % at fast_hot
+   * - res_array_rf
+     - 82.0 um²
+     - 2.9 fF
+     - 356.2 ohm
+     - 326.7 ohm at fast_hot
+   * - res_array_rref
+     - 143.5 um²
+     - 6.8 fF
+     -
+     -
+   * - res_array_rsil
+     - 147.0 um²
+     - 7.1 fF
+     -
+     -
+   * - cap_array_5p
+     - 5367.0 um²
+     - 80.4 fF
+     - 5.039 pF
+     - 4.543 pF at fast_hot
+   * - cap_array_1p
+     - 1366.0 um²
+     - 21.7 fF
+     -
+     -
+
+Each bench figure was checked against a hand calculation from the kit's typical models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand calculation
+     - extracted at tt
+   * - hbt_pair_1to8 dvbe
+     - VT ln 8 = 53.79 mV, times the model's nf of 1.018, plus 0.25 mV across the emitter resistance (28.5 ohm for one emitter at 10 uA against eight at 1.25 uA), gives 55.0 mV
+     - 55.30 mV
+   * - res_array_rf
+     - two segments of 1 x 2.5 um in parallel, each 260 ohm/sq times 2.5 squares plus 35 ohm at each head, give 360 ohm. The model's effective width, 12 nm wider than drawn, gives 356.2 ohm.
+     - 356.2 ohm
+   * - cap_array_5p
+     - 16 units of 14.4 x 14.4 um at 1.5 fF/um² and 40 aF/um of perimeter give 5.014 pF
+     - 5.039 pF, with 25 fF of wiring between the plates
+
+The rppd Rref array of five 1 x 3.5 um segments in series comes to 4900 ohm by hand, and the rsil array of four 1 x 5 um segments to 176 ohm. Both were run only on the intended-device netlist, where they gave 4846 ohm and 173.3 ohm at tt.

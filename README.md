@@ -9,7 +9,10 @@ A primitive is asked for by a small TOML request in requests/. The library check
 | type | devices | pins |
 |---|---|---|
 | hbt_array | N npn13G2 units in parallel around one replica unit, dummies, ptap ring | c b cr br e sub |
+| hbt_pair | two npn13G2 sides in common-centroid placement, dummies, ptap ring | c1 c2 b1 b2 e sub |
 | mos_mirror | sg13_lv_nmos or sg13_lv_pmos, one reference and outputs with integer ratios, dummies, ring | d_ref d_out1 ... g s b |
+| res_array | rppd or rsil segments in series or parallel, dummy segments at both ends, ptap ring | p n sub |
+| cap_array | cap_cmim units in parallel on a grid, ptap ring | top bottom sub |
 | guard_ring | ptap or ntap ring around an inner area | ring |
 | abutment | two copies of a primitive side by side, the second mirrored | the copies' pins with a_ and b_, the shared ring once |
 
@@ -20,7 +23,7 @@ The environment needs PDK_ROOT, with the kit in $PDK_ROOT/ihp-sg13g2. The Makefi
 | command | what it does |
 |---|---|
 | `make` | builds every view of every request into build/CELL/: the Magic Tcl script, GDS, SPICE and CDL netlists and the xschem symbol |
-| `make test` | runs pytest, the kit's KLayout LVS on every primitive, the ring check on the device-free rings, and `signoff run` on every configuration, then prints signoff/pending |
+| `make test` | runs pytest, the kit's KLayout LVS on every primitive, the guard-ring and pin-grid checks on every cell, the ring check on the device-free rings, and `signoff run` on every configuration, then prints signoff/pending |
 
 ## Sign-off
 
