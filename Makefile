@@ -18,7 +18,8 @@ CONFIGS := signoff/primitives.toml signoff/lna.toml
 all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 
 define CELL_RULE
-build/$(1)/$(1).gds: requests/$(1).toml $(SOURCES) $(if $(filter %_pair,$(1)),build/$(1:_pair=)/$(1:_pair=).gds)
+build/$(1)/$(1).gds: requests/$(1).toml $(SOURCES) $(if $(filter %_pair,$(1)),build/$(1:_pair=)/$(1:_pair=).gds) \
+		$(if $(filter %_ring,$(1)),build/$(1:_ring=)/$(1:_ring=).gds $(foreach ring,$(RING_CELLS),build/$(ring)/$(ring).gds))
 	$(PYTHON) -m waitlessrf build $$<
 endef
 $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))

@@ -53,7 +53,7 @@ A request that is not valid TOML, lacks a field, has an unknown field, names an 
    * - guard_ring
      - ring (ptap or ntap), inner_width, inner_height, width, each on the 0.05 um placement grid
    * - abutment
-     - cell, arrangement (mirrored or repeated); the request is named CELL_pair
+     - cell, arrangement (mirrored or repeated, and the request is named CELL_pair; or ring, with ring_cell naming a guard_ring of the cell's own ring kind, and the request is named CELL_ring)
 
 Cells
 -----
@@ -127,7 +127,7 @@ guard_ring
    A tap ring with one row of contacts along its middle, and its single pin ring on Metal1.
 
 abutment
-   Two copies of a primitive side by side. The second is mirrored about the joint or repeated. Pins take the prefixes a\_ and b\_, except the ring net, which the two copies share.
+   Two copies of a primitive side by side. The second is mirrored about the joint or repeated. Pins take the prefixes a\_ and b\_, except the ring net, which the two copies share. The ring arrangement places a guard_ring cell against the primitive's right edge, bottoms aligned, so that the two rings merge into the primitive's ring net. The pins are the primitive's own. One primitive of each type is listed beside its ring in signoff/primitives.toml.
 
 Checks
 ------

@@ -37,6 +37,9 @@ def waitlessrf(*arguments):
     ("hbt_unknown_field", "spacing"),
     ("unknown_type", "type"),
     ("abutment_misnamed", "cell"),
+    ("mirror_beside_ring_misnamed", "cell"),
+    ("mos_mirror_n114_ring", "ring_cell"),
+    ("mos_mirror_n114_pair", "ring_cell"),
     ("pair_both_odd", "units"),
     ("pair_units_over", "units"),
     ("pair_three_sides", "units"),
@@ -82,3 +85,23 @@ def test_ring_kind_of_a_missing_base_fails():
     assert result.returncode != 0
     assert "missing_base.toml: field 'file'" in result.stderr
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("name, words", [
+    ("mos_mirror_p8_ring", "guard_ring_ptap has kind ptap, and the ring of mos_mirror_p8 has kind ntap"),
+    ("hbt_array_12_ring", "mos_mirror_n114 is a mos_mirror, not a guard_ring"),
+])
+def test_ring_arrangement_refused(tmp_path, name, words):
+    folder = tmp_path / "requests"
+    folder.mkdir()
+    for path in (ROOT / "requests").glob("*.toml"):
+        (folder / path.name).write_text(path.read_text())
+    (folder / f"{name}.toml").write_text((ROOT / CASES / f"{name}.toml").read_text())
+    build = tmp_path / "build"
+
+    result = waitlessrf("build", str(folder / f"{name}.toml"), "--build", str(build))
+
+    assert result.returncode != 0
+    assert f"{name}.toml: field 'ring_cell'" in result.stderr
+    assert words in result.stderr
+    assert not build.exists() or not any(build.iterdir())

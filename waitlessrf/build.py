@@ -57,6 +57,9 @@ def build(request_path, root="build"):
     request = load(request_path)
     module = BUILDERS[request.type]
     root = Path(root)
+    check = getattr(module, "check", None)
+    if check:
+        check(request)
     for dependency in module.depends(request):
         if not (root / dependency / f"{dependency}.gds").exists():
             raise BuildError(f"{request.name} needs {root / dependency / dependency}.gds; build {dependency} first")

@@ -220,12 +220,18 @@ def _check_guard_ring(path, data):
 def _check_abutment(path, data):
     out = {}
     out["cell"] = _require(path, data, "cell", str)
-    if Path(path).stem != f"{out['cell']}_pair":
-        raise RequestError(path, "cell", f"an abutment request of {out['cell']} is named {out['cell']}_pair.toml")
     arrangement = _require(path, data, "arrangement", str)
-    if arrangement not in ("mirrored", "repeated"):
-        raise RequestError(path, "arrangement", f"'{arrangement}' is not mirrored or repeated")
+    if arrangement not in ("mirrored", "repeated", "ring"):
+        raise RequestError(path, "arrangement", f"'{arrangement}' is not mirrored, repeated or ring")
     out["arrangement"] = arrangement
+    suffix = "ring" if arrangement == "ring" else "pair"
+    if Path(path).stem != f"{out['cell']}_{suffix}":
+        raise RequestError(path, "cell", f"an abutment request of {out['cell']} arranged {arrangement} "
+                           f"is named {out['cell']}_{suffix}.toml")
+    if arrangement == "ring":
+        out["ring_cell"] = _require(path, data, "ring_cell", str)
+    elif "ring_cell" in data:
+        raise RequestError(path, "ring_cell", "is a field of the ring arrangement only")
     return out
 
 
@@ -260,7 +266,7 @@ def load(path):
         "res_array": {"type", "device", "w", "l", "segments", "connection", "dummies", "ring"},
         "cap_array": {"type", "device", "w", "l", "rows", "columns", "ring"},
         "guard_ring": {"type", "ring", "inner_width", "inner_height", "width"},
-        "abutment": {"type", "cell", "arrangement"},
+        "abutment": {"type", "cell", "arrangement", "ring_cell"},
     }[kind]
     for key in data:
         if key not in known:

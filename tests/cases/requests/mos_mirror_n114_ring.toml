@@ -1,0 +1,3 @@
+type = "abutment"
+cell = "mos_mirror_n114"
+arrangement = "ring"

@@ -15,6 +15,7 @@ A primitive is asked for by a small TOML request in requests/. The library check
 | cap_array | cap_cmim units in parallel on a grid, ptap ring | top bottom sub |
 | guard_ring | ptap or ntap ring around an inner area | ring |
 | abutment | two copies of a primitive side by side, the second mirrored | the copies' pins with a_ and b_, the shared ring once |
+| abutment, ring arrangement | a primitive with a guard_ring cell of its ring kind against its right edge | the primitive's pins |
 
 ## Use
 
