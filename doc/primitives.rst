@@ -285,4 +285,4 @@ Each bench figure was checked against a hand calculation from the kit's typical 
      - 16 units of 14.4 x 14.4 um at 1.5 fF/um² and 40 aF/um of perimeter give 5.014 pF
      - 5.039 pF, with 25 fF of wiring between the plates
 
-The rppd Rref array of five 1 x 3.5 um segments in series comes to 4900 ohm by hand, and the rsil array of four 1 x 5 um segments to 176 ohm. Both were run only on the intended-device netlist, where they gave 4846 ohm and 173.3 ohm at tt.
+The rppd Rref array of five 1 x 3.5 um segments in series comes to 4900 ohm by hand, and the rsil array of four 1 x 5 um segments to 176 ohm. They have no committed bench. A copy of the res_array_rf bench, run on each with ``signoff sim`` at tt on commit 66642d1, gave 4846 ohm and 173.3 ohm on both the intended-device netlist and the extracted one.

@@ -52,11 +52,6 @@ def test_hand_resistance(cell, ohms):
     assert res_array.resistance(request(cell)) == pytest.approx(ohms, rel=1e-9)
 
 
-def test_hand_resistance_follows_sheet():
-    rf = request("res_array_rf")
-    assert res_array.resistance(rf, sheet=286.0) == pytest.approx((286.0 * 2.5 + 70.0) / 2, rel=1e-9)
-
-
 def bench(folder, cell, netlist=True):
     """The bench at tt as signoff runs it, on the request's own netlist and the kit's typical models."""
     title, rest = (ROOT / "benches" / f"{cell}.sp").read_text().split("\n", 1)

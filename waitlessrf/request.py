@@ -71,6 +71,32 @@ def _in_range(path, name, value, low, high, unit=""):
         raise RequestError(path, name, f"{value}{unit} is outside the kit's range {low}{unit} to {high}{unit}")
 
 
+def _device(path, data, devices, kind):
+    device = _require(path, data, "device", str)
+    if device not in devices:
+        raise RequestError(path, "device", f"unknown device '{device}' for {kind}")
+    return device
+
+
+def _size(path, data, name, low, high):
+    """A size field in nm, within the range low to high."""
+    value = _nm(path, name, _require(path, data, name, object))
+    _in_range(path, name, value, low, high, unit=" nm")
+    return value
+
+
+def _count(path, data, name, low, high):
+    value = _require(path, data, name, int)
+    _in_range(path, name, value, low, high)
+    return value
+
+
+def _positive_integers(path, name, values):
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise RequestError(path, name, f"'{value}' is not a positive integer")
+
+
 def _ring(path, data, allowed):
     ring = _require(path, data, "ring", str)
     if ring not in allowed:
@@ -79,98 +105,68 @@ def _ring(path, data, allowed):
 
 
 def _dummies(path, data):
-    dummies = _require(path, data, "dummies", int)
-    _in_range(path, "dummies", dummies, 0, 4)
-    return dummies
+    return _count(path, data, "dummies", 0, 4)
 
 
 def _check_mos_mirror(path, data):
-    device = _require(path, data, "device", str)
-    if device not in kit.MOS_DEVICES:
-        raise RequestError(path, "device", f"unknown device '{device}' for a mos_mirror")
-    out = {"device": device}
-    out["w_nm"] = _nm(path, "w", _require(path, data, "w", object))
-    _in_range(path, "w", out["w_nm"], *kit.MOS_FINGER_WIDTH_NM, unit=" nm")
+    out = {"device": _device(path, data, kit.MOS_DEVICES, "a mos_mirror")}
+    out["w_nm"] = _size(path, data, "w", *kit.MOS_FINGER_WIDTH_NM)
 
     # the kit's PCell draws a finger under 0.3 um without contacts unless it is a multiple of 10 nm
     if out["w_nm"] < 300 and out["w_nm"] % 10:
         raise RequestError(path, "w", f"a finger of {out['w_nm']} nm, under 300 nm, must be a multiple of 10 nm")
-    out["l_nm"] = _nm(path, "l", _require(path, data, "l", object))
-    _in_range(path, "l", out["l_nm"], *kit.MOS_LENGTH_NM, unit=" nm")
-    fingers = _require(path, data, "fingers", int)
-    _in_range(path, "fingers", fingers, *kit.MOS_FINGERS)
+    out["l_nm"] = _size(path, data, "l", *kit.MOS_LENGTH_NM)
+    fingers = _count(path, data, "fingers", *kit.MOS_FINGERS)
     if fingers % 2:
         raise RequestError(path, "fingers", f"{fingers} is odd; a mirror unit needs source diffusion at both ends")
     out["fingers"] = fingers
     ratios = _require(path, data, "ratios", list)
     if len(ratios) < 2:
         raise RequestError(path, "ratios", "needs the reference and at least one output")
-    for value in ratios:
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise RequestError(path, "ratios", f"'{value}' is not a positive integer")
+    _positive_integers(path, "ratios", ratios)
     if sum(ratios) > 24:
         raise RequestError(path, "ratios", f"{sum(ratios)} units in all, more than 24 in one row")
     out["ratios"] = ratios
     out["dummies"] = _dummies(path, data)
-    expected = "ntap" if kit.MOS_DEVICES[device]["well"] == "nwell" else "ptap"
+    expected = "ntap" if kit.MOS_DEVICES[out["device"]]["well"] == "nwell" else "ptap"
     out["ring"] = _ring(path, data, (expected,))
     return out
 
 
 def _check_hbt_array(path, data):
-    device = _require(path, data, "device", str)
-    if device not in kit.HBT_DEVICES:
-        raise RequestError(path, "device", f"unknown device '{device}' for an hbt_array")
-    out = {"device": device}
-    units = _require(path, data, "units", int)
-    _in_range(path, "units", units, 2, 48)
+    out = {"device": _device(path, data, kit.HBT_DEVICES, "an hbt_array")}
+    units = _count(path, data, "units", 2, 48)
     if units % 2:
         raise RequestError(path, "units", f"{units} is odd; units are placed in pairs about the replica")
     out["units"] = units
-    emitters = _require(path, data, "emitters", int)
-    _in_range(path, "emitters", emitters, *kit.NPN_EMITTERS)
-    out["emitters"] = emitters
+    out["emitters"] = _count(path, data, "emitters", *kit.NPN_EMITTERS)
     out["dummies"] = _dummies(path, data)
     out["ring"] = _ring(path, data, ("ptap",))
     return out
 
 
 def _check_hbt_pair(path, data):
-    device = _require(path, data, "device", str)
-    if device not in kit.HBT_DEVICES:
-        raise RequestError(path, "device", f"unknown device '{device}' for an hbt_pair")
-    out = {"device": device}
+    out = {"device": _device(path, data, kit.HBT_DEVICES, "an hbt_pair")}
     units = _require(path, data, "units", list)
     if len(units) != 2:
         raise RequestError(path, "units", f"needs the units of side 1 and side 2, not {len(units)} numbers")
-    for value in units:
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise RequestError(path, "units", f"'{value}' is not a positive integer")
+    _positive_integers(path, "units", units)
     if units[0] % 2 and units[1] % 2:
         raise RequestError(path, "units", f"{units[0]} and {units[1]} are both odd; only one side can take the centre")
     if sum(units) > 48:
         raise RequestError(path, "units", f"{sum(units)} units in all, more than 48")
     out["units"] = units
-    emitters = _require(path, data, "emitters", int)
-    _in_range(path, "emitters", emitters, *kit.NPN_EMITTERS)
-    out["emitters"] = emitters
+    out["emitters"] = _count(path, data, "emitters", *kit.NPN_EMITTERS)
     out["dummies"] = _dummies(path, data)
     out["ring"] = _ring(path, data, ("ptap",))
     return out
 
 
 def _check_res_array(path, data):
-    device = _require(path, data, "device", str)
-    if device not in kit.RES_DEVICES:
-        raise RequestError(path, "device", f"unknown device '{device}' for a res_array")
-    out = {"device": device}
-    out["w_nm"] = _nm(path, "w", _require(path, data, "w", object))
-    _in_range(path, "w", out["w_nm"], *kit.RES_WIDTH_NM, unit=" nm")
-    out["l_nm"] = _nm(path, "l", _require(path, data, "l", object))
-    _in_range(path, "l", out["l_nm"], *kit.RES_LENGTH_NM, unit=" nm")
-    segments = _require(path, data, "segments", int)
-    _in_range(path, "segments", segments, 1, 32)
-    out["segments"] = segments
+    out = {"device": _device(path, data, kit.RES_DEVICES, "a res_array")}
+    out["w_nm"] = _size(path, data, "w", *kit.RES_WIDTH_NM)
+    out["l_nm"] = _size(path, data, "l", *kit.RES_LENGTH_NM)
+    out["segments"] = _count(path, data, "segments", 1, 32)
     connection = _require(path, data, "connection", str)
     if connection not in ("series", "parallel"):
         raise RequestError(path, "connection", f"'{connection}' is not series or parallel")
@@ -181,23 +177,16 @@ def _check_res_array(path, data):
 
 
 def _check_cap_array(path, data):
-    device = _require(path, data, "device", str)
-    if device not in kit.CAP_DEVICES:
-        raise RequestError(path, "device", f"unknown device '{device}' for a cap_array")
-    out = {"device": device}
-    out["w_nm"] = _nm(path, "w", _require(path, data, "w", object))
-    _in_range(path, "w", out["w_nm"], *kit.MIM_SIDE_NM, unit=" nm")
-    out["l_nm"] = _nm(path, "l", _require(path, data, "l", object))
-    _in_range(path, "l", out["l_nm"], *kit.MIM_SIDE_NM, unit=" nm")
+    out = {"device": _device(path, data, kit.CAP_DEVICES, "a cap_array")}
+    out["w_nm"] = _size(path, data, "w", *kit.MIM_SIDE_NM)
+    out["l_nm"] = _size(path, data, "l", *kit.MIM_SIDE_NM)
     for key in ("w", "l"):
         side = out[f"{key}_nm"]
         if side < kit.MIM_SMALLEST_DRAWN_SIDE_NM:
             raise RequestError(path, key, f"{side / 1000:g} um is under {kit.MIM_SMALLEST_DRAWN_SIDE_NM / 1000:g} um, "
                                "where the cmim PCell draws its TopMetal1 under the 1.64 um of TM1.a")
     for key in ("rows", "columns"):
-        value = _require(path, data, key, int)
-        _in_range(path, key, value, 1, 16)
-        out[key] = value
+        out[key] = _count(path, data, key, 1, 16)
     out["ring"] = _ring(path, data, ("ptap",))
     return out
 
@@ -205,12 +194,9 @@ def _check_cap_array(path, data):
 def _check_guard_ring(path, data):
     out = {}
     out["ring"] = _ring(path, data, RING_KINDS)
-    out["inner_width_nm"] = _nm(path, "inner_width", _require(path, data, "inner_width", object))
-    _in_range(path, "inner_width", out["inner_width_nm"], 1000, 500000, unit=" nm")
-    out["inner_height_nm"] = _nm(path, "inner_height", _require(path, data, "inner_height", object))
-    _in_range(path, "inner_height", out["inner_height_nm"], 1000, 500000, unit=" nm")
-    out["width_nm"] = _nm(path, "width", _require(path, data, "width", object))
-    _in_range(path, "width", out["width_nm"], 500, 5000, unit=" nm")
+    out["inner_width_nm"] = _size(path, data, "inner_width", 1000, 500000)
+    out["inner_height_nm"] = _size(path, data, "inner_height", 1000, 500000)
+    out["width_nm"] = _size(path, data, "width", 500, 5000)
     for key in ("inner_width_nm", "inner_height_nm", "width_nm"):
         if out[key] % kit.PLACEMENT_GRID_NM:
             raise RequestError(path, key[:-3], f"{out[key]} nm is off the {kit.PLACEMENT_GRID_NM} nm placement grid")

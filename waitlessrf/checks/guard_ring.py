@@ -3,6 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layout import read_top, region
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -35,43 +37,28 @@ def _read(path):
         raise GuardRingError(f"{path} can't be read: {error.strerror}") from None
     if head != GDS_HEADER:
         raise GuardRingError(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GuardRingError(f"{path} can't be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise GuardRingError(f"{path} has {len(tops)} top cells")
-    return layout, tops[0]
-
-
-def _region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
+    return read_top(path, GuardRingError)
 
 
 def _band(layout, top, kind):
-    def region(layer):
-        return _region(layout, top, layer)
+    def drawn(layer):
+        return region(layout, top, layer)
 
     if kind == "ptap":
-        return ((region(ACTIV) & region(PSD) & region(METAL1)) - region(NWELL)).merged()
+        return ((drawn(ACTIV) & drawn(PSD) & drawn(METAL1)) - drawn(NWELL)).merged()
     # the kit takes Activ under nSD.block as p-type, like Activ under pSD, so neither is an ntap
-    return ((region(ACTIV) & region(NWELL) & region(METAL1)) - region(PSD) - region(NSD_BLOCK)).merged()
+    return ((drawn(ACTIV) & drawn(NWELL) & drawn(METAL1)) - drawn(PSD) - drawn(NSD_BLOCK)).merged()
 
 
 def _devices(layout, top):
-    def region(layer):
-        return _region(layout, top, layer)
+    def drawn(layer):
+        return region(layout, top, layer)
 
     markers = [
-        ("MOS gate", region(GATPOLY) & region(ACTIV)),
-        ("npn13G2", region(TRANS)),
-        ("poly resistor", region(POLYRES) + region(RES)),
-        ("MIM capacitor", region(MIM)),
+        ("MOS gate", drawn(GATPOLY) & drawn(ACTIV)),
+        ("npn13G2", drawn(TRANS)),
+        ("poly resistor", drawn(POLYRES) + drawn(RES)),
+        ("MIM capacitor", drawn(MIM)),
     ]
     devices = []
     for name, marker in markers:
@@ -115,7 +102,7 @@ def check(path, kind="ptap"):
         raise GuardRingError(f"ring kind {kind} is not one of {', '.join(BANDS)}")
     layout, top = _read(path)
     band = _band(layout, top, kind)
-    contacts = _region(layout, top, CONT)
+    contacts = region(layout, top, CONT)
     reach = round(CONTACT_REACH_UM / layout.dbu)
     gap = 2 * CONTACT_REACH_UM
 

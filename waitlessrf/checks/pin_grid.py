@@ -3,6 +3,8 @@ from decimal import Decimal
 
 import klayout.db as db
 
+from .layout import read_top
+
 METALS = {
     "Metal1": 8,
     "Metal2": 10,
@@ -41,18 +43,6 @@ def _at(x, y):
     return f"({_um(x)}, {_um(y)}) um"
 
 
-def _read(path):
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PinGridError(f"{path} can't be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise PinGridError(f"{path} has {len(tops)} top cells")
-    return layout, tops[0]
-
-
 def _shapes(layout, cell, layer, datatype):
     index = layout.find_layer(layer, datatype)
     if index is None:
@@ -70,7 +60,7 @@ def _box(shape):
 
 def check(path):
     """Every pin of the top cell is a labelled box centred on the placement grid with its edges on the manufacturing grid."""
-    layout, top = _read(path)
+    layout, top = read_top(path, PinGridError)
     scale = _picometres_per_unit(layout, path)
     problems = []
     names = []

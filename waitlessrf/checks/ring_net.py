@@ -2,6 +2,8 @@ import sys
 
 import klayout.db as db
 
+from .layout import read_top, region
+
 ACTIV = (1, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -12,27 +14,12 @@ class RingError(Exception):
     pass
 
 
-def _region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def check(path, net):
     """A device-free ring cell is one Metal1 net, labelled `net`, with every contact on Metal1 and Activ."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path} can't be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RingError(f"{path} has {len(tops)} top cells")
-    top = tops[0]
-    metal = _region(layout, top, METAL1).merged()
-    contacts = _region(layout, top, CONT)
-    active = _region(layout, top, ACTIV).merged()
+    layout, top = read_top(path, RingError)
+    metal = region(layout, top, METAL1).merged()
+    contacts = region(layout, top, CONT)
+    active = region(layout, top, ACTIV).merged()
     if metal.is_empty() or contacts.is_empty():
         raise RingError(f"{path} has no Metal1 or no contacts")
     pieces = metal.count()

@@ -32,16 +32,17 @@ def depends(request):
     return []
 
 
-def segment_resistance(request, sheet=None):
-    """One segment by hand: the body's squares and a head at each end."""
+def segment_resistance(request):
+    """One segment from the typical sheet resistance over the drawn width, with a head at each end.
+
+    The model's effective width is a few nm wider than drawn, which this leaves out."""
     device = request["device"]
-    sheet = SHEET_OHMS[device] if sheet is None else sheet
     squares = request["l_nm"] / request["w_nm"]
-    return sheet * squares + 2 * HEAD_OHM_M[device] / (request["w_nm"] * 1e-9)
+    return SHEET_OHMS[device] * squares + 2 * HEAD_OHM_M[device] / (request["w_nm"] * 1e-9)
 
 
-def resistance(request, sheet=None):
-    segment = segment_resistance(request, sheet)
+def resistance(request):
+    segment = segment_resistance(request)
     if request["connection"] == "series":
         return segment * request["segments"]
     return segment / request["segments"]
@@ -63,7 +64,7 @@ def chain(request, index):
 def netlist(request):
     subcircuit = Subcircuit(request.name, ["p", "n", "sub"])
     subcircuit.comments.append(f"{request['segments']} {request['device']} segments in {request['connection']}, "
-                               f"{resistance(request):.1f} ohm by hand")
+                               f"{resistance(request):.1f} ohm from the typical sheet and head resistance")
     size = {"w": si(request["w_nm"]), "l": si(request["l_nm"]), "b": 0}
     for index in range(request["segments"]):
         subcircuit.add("XR", [*chain(request, index), "sub"], request["device"], **size)

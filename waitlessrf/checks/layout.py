@@ -1,0 +1,22 @@
+import klayout.db as db
+
+
+def read_top(path, error):
+    """The layout of a GDS file and its single top cell; any other case raises `error`."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as reason:
+        raise error(f"{path} can't be read: {reason}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise error(f"{path} has {len(tops)} top cells")
+    return layout, tops[0]
+
+
+def region(layout, cell, layer):
+    """The shapes of a (layer, datatype) in the cell and below it, empty where the layer is absent."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
