@@ -28,7 +28,9 @@ Each primitive is drawn from a request in requests/, a small TOML file named aft
      - build/CELL/CELL.sym
      - xschem 3.4 symbol writer, pins in .subckt order
 
-The layout and the netlist share only the request. The device cores are read into Magic after ``gds readonly true``, so Magic writes them back unchanged, and the Tcl script draws the wiring, dummies, rings, pins and labels. Netlists repeat instances and never put m= on a subcircuit.
+Each primitive has a netlist function beside its layout function. The netlist function computes the intended devices from the request alone and calls none of the layout's placement, slot or grid-drawing code. The layout code places the units and dummies, and stops if it places a different number of devices than the netlist holds. A placement fault that draws an active unit as a dummy therefore shows up in LVS, and signoff/primitives.toml plants two such faults (hbt_array_dummy_pair and mos_mirror_output_dummy). The hbt_array and hbt_pair netlists take the rows and columns of the array from the same function as the layout, because the number of leftover places, which hold dummies, follows from them. A test fixes the device count of every committed request by hand. An abutment's netlist is the two cells it places, as instances.
+
+The device cores are read into Magic after ``gds readonly true``, so Magic writes them back unchanged, and the Tcl script draws the wiring, dummies, rings, pins and labels. Netlists repeat instances and never put m= on a subcircuit.
 
 Requests
 --------

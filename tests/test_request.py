@@ -34,6 +34,8 @@ def waitlessrf(*arguments):
     ("hbt_nokit", "device"),
     ("hbt_units_odd", "units"),
     ("hbt_emitters_over", "emitters"),
+    ("hbt_units_over", "units"),
+    ("mirror_units_over", "ratios"),
     ("hbt_unknown_field", "spacing"),
     ("unknown_type", "type"),
     ("abutment_misnamed", "cell"),
@@ -61,7 +63,7 @@ def test_rejected(tmp_path, name, field):
 
 
 @pytest.mark.parametrize("name", ["mirror_low", "mirror_high", "mirror_w_narrow_even", "ring_low", "ring_high",
-                                  "pair_units_high"])
+                                  "pair_units_high", "hbt_units_high"])
 def test_accepted_at_limits(name):
     result = waitlessrf("check", f"{CASES}/{name}.toml")
     assert result.returncode == 0, result.stderr

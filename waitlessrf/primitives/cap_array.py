@@ -36,6 +36,15 @@ def depends(request):
     return []
 
 
+def netlist(request):
+    data = request.data
+    subcircuit = Subcircuit(request.name, PORTS)
+    size = {"w": si(data["w_nm"]), "l": si(data["l_nm"])}
+    for _ in range(data["rows"] * data["columns"]):
+        subcircuit.add("XC", ["top", "bottom"], data["device"], **size)
+    return subcircuit
+
+
 def build(request, root):
     data = request.data
     name = unit_name(request)
@@ -57,12 +66,12 @@ def build(request, root):
     script = MagicScript(request.name)
     script.read_gds(f"../devices/{request.name}/{name}.gds")
     script.open()
-    subcircuit = Subcircuit(request.name, PORTS)
-    size = {"w": si(data["w_nm"]), "l": si(data["l_nm"])}
+    subcircuit = netlist(request)
+    if len(xs) * len(ys) != len(subcircuit.instances):
+        raise ValueError(f"{request.name}: {len(xs) * len(ys)} units placed for {len(subcircuit.instances)} in the netlist")
     for y in ys:
         for x in xs:
             script.place(name, x, y)
-            subcircuit.add("XC", ["top", "bottom"], data["device"], **size)
 
     # top plates: a TopMetal1 strap along each row, into the trunk
     half = min(STRAP, top_plate.height) // 2

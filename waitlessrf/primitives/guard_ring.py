@@ -11,6 +11,10 @@ def depends(request):
     return []
 
 
+def netlist(request):
+    return Subcircuit(request.name, ["ring"])
+
+
 def build(request, folder):
     data = request.data
     width = data["width_nm"]
@@ -19,5 +23,4 @@ def build(request, folder):
     script.open()
     pin = draw_ring(script, outer, width, data["ring"])
     script.pin("ring", "metal1", pin)
-    subcircuit = Subcircuit(request.name, ["ring"])
-    return Built(request.name, script, [subcircuit], [Pin("ring", "inout", "metal1", pin)], outer, shared=["ring"])
+    return Built(request.name, script, [netlist(request)], [Pin("ring", "inout", "metal1", pin)], outer, shared=["ring"])

@@ -40,12 +40,33 @@ def depends(request):
 
 
 def grid(units):
-    """Odd rows and columns, about square, with room for the units and the replica."""
+    """Odd rows and columns, about square, with room for the units and the replica.
+
+    The shape follows from the unit count alone, and the netlist counts its dummies from it."""
     rows = 1
     while (rows + 2) ** 2 <= units + 1:
         rows += 2
     columns = -(-(units + 1) // rows)
     return rows, columns + 1 - columns % 2
+
+
+def units_netlist(request, ports, groups, rows, columns):
+    """Each group's units with its nodes, then every other place of the grid and the dummy columns as a dummy."""
+    data = request.data
+    subcircuit = Subcircuit(request.name, ports)
+    params = netlist_params(request)
+    dummies = rows * (columns + 2 * data["dummies"]) - sum(count for _, count in groups)
+    if dummies < 0:
+        raise ValueError(f"{request.name}: {rows} by {columns} places hold fewer than the units")
+    for nodes, count in groups + [(["e", "e"], dummies)]:
+        for _ in range(count):
+            subcircuit.add("XQ", [*nodes, "e", "sub"], data["device"], **params)
+    return subcircuit
+
+
+def netlist(request):
+    rows, columns = grid(request["units"])
+    return units_netlist(request, PORTS, [(["c", "b"], request["units"]), (["cr", "br"], 1)], rows, columns)
 
 
 def placement(units, rows, columns, pitch_x, pitch_y):
@@ -78,7 +99,7 @@ def build(request, root):
     roles[centre] = ("cr", "br")
     replica = centre
     return draw(request, core, rows, columns, roles, TRACK_SLOTS, ["c", "b", "e"],
-                [("c", "e", "b"), ("b", "e", "c")], PORTS, replica=replica)
+                [("c", "e", "b"), ("b", "e", "c")], netlist(request), replica=replica)
 
 
 @dataclass
@@ -106,7 +127,7 @@ def read_core(request, root):
     return Core(name, shift, bbox, base_bar, collector_bar, emitter, pitch_x, pitch_y)
 
 
-def draw(request, core, rows, columns, roles, slots, full_nets, trunk_sides, ports, replica=None):
+def draw(request, core, rows, columns, roles, slots, full_nets, trunk_sides, subcircuit, replica=None):
     """Units on a grid of rows and columns, dummy columns at both sides, tracks, trunks, ring and pins.
 
     roles maps a grid place to the collector and base nets of its unit; every other place is a
@@ -127,6 +148,8 @@ def draw(request, core, rows, columns, roles, slots, full_nets, trunk_sides, por
 
     dummies = data["dummies"]
     total = columns + 2 * dummies
+    if rows * total != len(subcircuit.instances):
+        raise ValueError(f"{request.name}: {rows * total} places for {len(subcircuit.instances)} devices in the netlist")
     inset = RING_WIDTH + RING_GAP
     x0, y0 = round_up(inset - bbox.x1), round_up(inset - bbox.y1)
     xs = [x0 + pitch_x * column for column in range(total)]
@@ -136,8 +159,6 @@ def draw(request, core, rows, columns, roles, slots, full_nets, trunk_sides, por
     script = MagicScript(request.name)
     script.read_gds(f"../devices/{request.name}/{core.name}.gds")
     script.open()
-    subcircuit = Subcircuit(request.name, ports)
-    params = netlist_params(request)
     half = VIA_TILE // 2
     count = (emitter.width - VIA_TILE) // EMITTER_VIA_PITCH + 1
     emitter_vias = [emitter.centre[0] + (2 * index - count + 1) * EMITTER_VIA_PITCH // 2 for index in range(count)]
@@ -147,7 +168,6 @@ def draw(request, core, rows, columns, roles, slots, full_nets, trunk_sides, por
         for column, x in enumerate(xs):
             script.place(core.name, x - core.shift, y)
             collector, base = roles.get((row, column - dummies), ("e", "e"))
-            subcircuit.add("XQ", [collector, base, "e", "sub"], data["device"], **params)
             if collector == "e":
                 script.paint("metal2", Rect(x + stub - half, y + base_y - half, x + stub + half, y + collector_y + half))
             else:
@@ -190,7 +210,7 @@ def draw(request, core, rows, columns, roles, slots, full_nets, trunk_sides, por
     # ring and pins
     ring_pin = draw_ring(script, outer, RING_WIDTH, data["ring"])
     pins = []
-    for net in ports:
+    for net in subcircuit.ports:
         if net == "sub":
             pins.append(Pin("sub", "inout", "metal1", ring_pin))
         elif net in local_nets:

@@ -61,6 +61,12 @@ def placement(units, rows, columns, pitch_x, pitch_y):
     return sides
 
 
+def netlist(request):
+    rows, columns = grid(request["units"])
+    first, second = request["units"]
+    return hbt_array.units_netlist(request, PORTS, [(["c1", "b1"], first), (["c2", "b2"], second)], rows, columns)
+
+
 def build(request, root):
     data = request.data
     rows, columns = grid(data["units"])
@@ -69,4 +75,4 @@ def build(request, root):
     nets = [("c1", "b1"), ("c2", "b2")]
     roles = {place: nets[side] for place, side in sides.items()}
     return hbt_array.draw(request, core, rows, columns, roles, TRACK_SLOTS, list(TRACK_SLOTS),
-                          TRUNK_SIDES, PORTS)
+                          TRUNK_SIDES, netlist(request))

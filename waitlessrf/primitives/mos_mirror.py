@@ -33,6 +33,20 @@ def drain_nets(ratios):
     return ["d_ref"] + [f"d_out{index}" for index in range(1, len(ratios))]
 
 
+def netlist(request):
+    """The intended devices: each net's units in ratio order, then the dummies with every terminal on s."""
+    data = request.data
+    nets = drain_nets(data["ratios"])
+    subcircuit = Subcircuit(request.name, nets + ["g", "s", "b"])
+    size = {"w": si(data["w_nm"] * data["fingers"]), "l": si(data["l_nm"]), "ng": data["fingers"]}
+    for net, count in zip(nets, data["ratios"]):
+        for _ in range(count):
+            subcircuit.add("XM", [net, "g", "s", "b"], data["device"], **size)
+    for _ in range(2 * data["dummies"]):
+        subcircuit.add("XM", ["s", "s", "s", "b"], data["device"], **size)
+    return subcircuit
+
+
 def placement(ratios):
     """Drain net of each unit position, common-centroid where the counts allow.
 
@@ -86,6 +100,9 @@ def build(request, root):
     nets = drain_nets(data["ratios"])
     dummy = ["dummy"] * data["dummies"]
     slots = dummy + placement(data["ratios"]) + dummy
+    subcircuit = netlist(request)
+    if len(slots) != len(subcircuit.instances):
+        raise ValueError(f"{request.name}: {len(slots)} units placed for {len(subcircuit.instances)} devices in the netlist")
 
     # device row origin: Activ of the first unit at (x0, y0)
     inner_x = RING_WIDTH + RING_MARGIN
@@ -159,10 +176,6 @@ def build(request, root):
     for pin in pins:
         script.pin(pin.net, pin.layer, pin.rect)
 
-    subcircuit = Subcircuit(request.name, [pin.net for pin in pins])
-    model = data["device"]
-    size = {"w": si(data["w_nm"] * data["fingers"]), "l": si(data["l_nm"]), "ng": data["fingers"]}
-    for net in slots:
-        nodes = ["s", "s", "s", "b"] if net == "dummy" else [net, "g", "s", "b"]
-        subcircuit.add("XM", nodes, model, **size)
+    if [pin.net for pin in pins] != subcircuit.ports:
+        raise ValueError(f"{request.name}: pins {[pin.net for pin in pins]} differ from the ports {subcircuit.ports}")
     return Built(request.name, script, [subcircuit], pins, outline, shared=["b"])

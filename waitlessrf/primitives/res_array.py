@@ -81,6 +81,9 @@ def build(request, root):
     pitch = round_up(bbox.width + SEGMENT_GAP)
 
     row = slots(request)
+    subcircuit = netlist(request)
+    if len(row) != len(subcircuit.instances):
+        raise ValueError(f"{request.name}: {len(row)} segments placed for {len(subcircuit.instances)} in the netlist")
     inset = RING_WIDTH + RING_MARGIN
     x0, y0 = round_up(inset) - bbox.x1, round_up(inset) - bbox.y1
     xs = [x0 + pitch * index for index in range(len(row))]
@@ -133,4 +136,4 @@ def build(request, root):
             Pin("sub", "inout", "metal1", ring_pin)]
     for pin in pins:
         script.pin(pin.net, pin.layer, pin.rect)
-    return Built(request.name, script, [netlist(request)], pins, outline, shared=["sub"])
+    return Built(request.name, script, [subcircuit], pins, outline, shared=["sub"])
