@@ -28,7 +28,7 @@ Each primitive is drawn from a request in requests/, a small TOML file named aft
      - build/CELL/CELL.sym
      - xschem 3.4 symbol writer, pins in .subckt order
 
-Each primitive has a netlist function beside its layout function. The netlist function computes the intended devices from the request alone and calls none of the layout's placement, slot or grid-drawing code. The layout code places the units and dummies, and stops if it places a different number of devices than the netlist holds. A placement fault that draws an active unit as a dummy therefore shows up in LVS, and signoff/primitives.toml plants two such faults (hbt_array_dummy_pair and mos_mirror_output_dummy). The hbt_array and hbt_pair netlists take the rows and columns of the array from the same function as the layout, because the number of leftover places, which hold dummies, follows from them. A test fixes the device count of every committed request by hand. An abutment's netlist is the two cells it places, as instances.
+Each primitive has a netlist function beside its layout function. The netlist function computes the intended devices from the request alone and calls none of the layout's placement, slot or grid-drawing code. The layout code places the units and dummies, and stops if it places a different number of devices than the netlist holds. A placement fault that draws an active unit as a dummy therefore shows up in LVS, and signoff/primitives.toml plants two such faults (hbt_array_dummy_pair and mos_mirror_output_dummy). The hbt_array and hbt_pair netlists take the rows and columns of the array from the same function as the layout, because the number of leftover places, which hold dummies, follows from them. A test holds the device count of every committed request against a table written out from the request's fields. An abutment's netlist is the two cells it places, as instances.
 
 The device cores are read into Magic after ``gds readonly true``, so Magic writes them back unchanged, and the Tcl script draws the wiring, dummies, rings, pins and labels. Netlists repeat instances and never put m= on a subcircuit.
 
@@ -288,3 +288,162 @@ Each bench figure was checked against a hand calculation from the kit's typical 
      - 5.039 pF, with 25 fF of wiring between the plates
 
 The rppd Rref array of five 1 x 3.5 um segments in series comes to 4900 ohm by hand, and the rsil array of four 1 x 5 um segments to 176 ohm. They have no committed bench. A copy of the res_array_rf bench, run on each with ``signoff sim`` at tt on commit 66642d1, gave 4846 ohm and 173.3 ohm on both the intended-device netlist and the extracted one.
+
+Mismatch
+--------
+
+The kit puts random mismatch only into its mismatch corner libraries, and ``signoff sim`` draws from them with fixed seeds. Each sg13_lv MOS instance gets its own threshold shift, current factor, width and length. A_VT is 3.9 mV um for NMOS and 2.2 mV um for PMOS, and A_beta is 0.5 % um and 0.33 % um. Each npn13G2 instance gets its own area factor with a 10 % sigma, whatever its emitter count. The figures below come from ``python3 studies/primitive_mismatch.py`` on commit 1b2ff19. It runs each ratio bench with ``signoff sim signoff/primitives.toml BENCH --samples 300`` at tt and slow_cold on the extracted netlists, and reads the signed figure of every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - mean
+     - sigma
+     - least
+     - greatest
+   * - mirror_n114 out1_error_pct
+     - tt
+     - 2.36 %
+     - 3.05 %
+     - -4.89 %
+     - 11.16 %
+   * - mirror_n114 out1_error_pct
+     - slow_cold
+     - 0.20 %
+     - 3.57 %
+     - -8.45 %
+     - 10.38 %
+   * - mirror_n114 out2_error_pct
+     - tt
+     - 2.19 %
+     - 2.46 %
+     - -5.39 %
+     - 9.41 %
+   * - mirror_n114 out2_error_pct
+     - slow_cold
+     - 0.01 %
+     - 2.87 %
+     - -8.73 %
+     - 8.52 %
+   * - mirror_p8 out1_error_pct
+     - tt
+     - -0.07 %
+     - 1.36 %
+     - -3.98 %
+     - 3.85 %
+   * - mirror_p8 out1_error_pct
+     - slow_cold
+     - -1.07 %
+     - 1.51 %
+     - -5.32 %
+     - 3.26 %
+   * - hbt_array_24 array_error_pct
+     - tt
+     - 0.62 %
+     - 10.41 %
+     - -19.59 %
+     - 34.59 %
+   * - hbt_array_24 array_error_pct
+     - slow_cold
+     - 0.14 %
+     - 10.33 %
+     - -19.93 %
+     - 33.83 %
+   * - hbt_array_12 array_error_pct
+     - tt
+     - 0.99 %
+     - 9.60 %
+     - -22.55 %
+     - 34.62 %
+   * - hbt_array_12 array_error_pct
+     - slow_cold
+     - 0.50 %
+     - 9.52 %
+     - -22.86 %
+     - 33.82 %
+   * - hbt_pair_1to8 dvbe_error_pct
+     - tt
+     - 3.02 %
+     - 5.20 %
+     - -12.31 %
+     - 24.96 %
+   * - hbt_pair_1to8 dvbe_error_pct
+     - slow_cold
+     - 2.20 %
+     - 5.18 %
+     - -13.07 %
+     - 24.09 %
+
+The ratio rows of signoff/primitives.toml bound the figures at the corners without mismatch. With mismatch, the mean and 3 sigma together exceed 5 % for both NMOS outputs at both corners, for the PMOS output at slow_cold (-5.6 %) and for both HBT arrays. The mean of each mirror figure is the systematic error of the outputs' drain voltage against the reference's.
+
+The hand check takes one unit's sigma as the root sum of squares of (gm/Id) sigma_VT and sigma_beta/beta, with gm/Id from the kit's typical and slow models at 20 uA per unit, and sigma_out = sigma_unit sqrt(1 + 1/n) for an output of n units against the single reference unit. The width and length terms add about 3 % to the PMOS figure. For the HBTs the area factor alone gives the array's error 10 % sqrt(1 + 1/N) and the pair's delta-Vbe sigma VT 0.1 sqrt(1 + 1/8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - gm/Id
+     - sigma by hand
+     - 3 sigma by hand
+     - 3 sigma simulated
+   * - mirror_n114 out1
+     - tt
+     - 7.59 /V
+     - 2.99 %
+     - 9.0 %
+     - 9.2 %
+   * - mirror_n114 out1
+     - slow_cold
+     - 9.03 /V
+     - 3.55 %
+     - 10.7 %
+     - 10.7 %
+   * - mirror_n114 out2
+     - tt
+     - 7.59 /V
+     - 2.37 %
+     - 7.1 %
+     - 7.4 %
+   * - mirror_n114 out2
+     - slow_cold
+     - 9.03 /V
+     - 2.81 %
+     - 8.4 %
+     - 8.6 %
+   * - mirror_p8 out1
+     - tt
+     - 7.66 /V
+     - 1.33 %
+     - 4.0 %
+     - 4.1 %
+   * - mirror_p8 out1
+     - slow_cold
+     - 8.65 /V
+     - 1.49 %
+     - 4.5 %
+     - 4.5 %
+   * - hbt_array_24
+     - tt
+     -
+     - 10.2 %
+     - 30.6 %
+     - 31.2 %
+   * - hbt_array_12
+     - tt
+     -
+     - 10.4 %
+     - 31.2 %
+     - 28.8 %
+   * - hbt_pair_1to8 delta-Vbe
+     - tt
+     -
+     - 4.96 %
+     - 14.9 %
+     - 15.6 %
+
+The sigma of a sigma from 300 samples is about 4 % of its value, and the hand and simulated figures agree within 5 %, except hbt_array_12, whose simulated sigma is 8 % under its hand figure.
+
+The hbt_array replica unit sets a voltage and is no current reference for the array. Its own area error goes into the array's current in full, so the array current against N times the replica's has a sigma of about 10 % whatever N is, and an array bias that must hold a few percent needs a current set outside the array. The kit's 10 % area sigma does not shrink with emitter count or area, which makes every npn13G2 ratio in these simulations worse than larger devices would give on silicon.

@@ -7,7 +7,7 @@ from waitlessrf.request import load
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# devices that each committed request implies, counted from its fields by hand
+# devices that each committed request implies, written out from its fields
 DEVICES = {
     # 1 + 1 + 4 units and a dummy at each end
     "mos_mirror_n114": {"d_ref": 1, "d_out1": 1, "d_out2": 4, "dummy": 2},
