@@ -378,7 +378,7 @@ The kit puts random mismatch only into its mismatch corner libraries, and ``sign
 
 The ratio rows of signoff/primitives.toml bound the figures at the corners without mismatch. With mismatch, the mean and 3 sigma together exceed 5 % for both NMOS outputs at both corners, for the PMOS output at slow_cold (-5.6 %) and for both HBT arrays. The mean of each mirror figure is the systematic error of the outputs' drain voltage against the reference's.
 
-The hand check takes one unit's sigma as the root sum of squares of (gm/Id) sigma_VT and sigma_beta/beta, with gm/Id from the kit's typical and slow models at 20 uA per unit, and sigma_out = sigma_unit sqrt(1 + 1/n) for an output of n units against the single reference unit. The width and length terms add about 3 % to the PMOS figure. For the HBTs the area factor alone gives the array's error 10 % sqrt(1 + 1/N) and the pair's delta-Vbe sigma VT 0.1 sqrt(1 + 1/8).
+The hand check takes one unit's sigma as the root sum of squares of (gm/Id) sigma_VT, sigma_beta/beta and the width and length terms, and sigma_out = sigma_unit sqrt(1 + 1/n) for an output of n units against the single reference unit. ``python3 studies/mirror_mismatch_hand.py`` reads the coefficients from the kit's MOS mismatch library and takes gm/Id and the current's sensitivity to width and length from an operating point of one reference and one output unit at 20 uA, with the typical models at 27 C and the slow ones at -40 C. The width and length terms add about 3 % to the PMOS figure and nothing visible to the NMOS one. For the HBTs the area factor alone gives the array's error a sigma of 10 % sqrt(1 + 1/N), and the pair's delta-Vbe a sigma of VT 0.1 sqrt(1 + 1/8), which is 2.74 mV at 27 C.
 
 .. list-table::
    :header-rows: 1

@@ -60,3 +60,44 @@ def test_more_samples_than_asked_fail(tmp_path):
     assert len(study.sample_logs(tmp_path, "mirror_p8", "tt", 3)) == 3
     with pytest.raises(study.StudyError, match="more than 2 samples"):
         study.sample_logs(tmp_path, "mirror_p8", "tt", 2)
+
+
+hand_spec = importlib.util.spec_from_file_location("mirror_mismatch_hand", ROOT / "studies" / "mirror_mismatch_hand.py")
+hand = importlib.util.module_from_spec(hand_spec)
+hand_spec.loader.exec_module(hand)
+
+KIT_LINES = """.param sg13g2_lv_nmos_delvto_mm  = 0.0039
+.param sg13g2_lv_nmos_factuo_mm  = 0.005
+.param sg13g2_lv_nmos_dw_mm      = 4e-9
+.param sg13g2_lv_nmos_dl_mm      = 2e-9
+"""
+
+
+def test_kit_coefficients(tmp_path):
+    path = tmp_path / "mismatch.lib"
+    path.write_text(KIT_LINES)
+    assert hand.coefficients(path, "nmos") == {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9}
+
+
+def test_kit_coefficient_missing_fails(tmp_path):
+    path = tmp_path / "mismatch.lib"
+    path.write_text(KIT_LINES)
+    with pytest.raises(hand.StudyError, match="sg13g2_lv_pmos_delvto_mm"):
+        hand.coefficients(path, "pmos")
+    with pytest.raises(hand.StudyError, match="no such file"):
+        hand.coefficients(tmp_path / "absent.lib", "nmos")
+
+
+def test_unit_sigma_by_hand():
+    kit = {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9}
+    figures = {"s_delvto": -7.5, "s_factuo": 1.0, "s_w": 0.0, "s_l": 0.0}
+    # 7.5 /V times 2.76 mV, and 0.354 %, over 2 um²
+    assert math.isclose(hand.unit_sigma(figures, kit, 2.0), math.hypot(7.5 * 0.0039, 0.005) / math.sqrt(2))
+    assert math.isclose(hand.unit_sigma(figures, kit, 2.0), 0.02099, rel_tol=1e-3)
+
+
+def test_output_sigma():
+    assert math.isclose(hand.output_sigma(0.02, 1), 0.02 * math.sqrt(2))
+    assert math.isclose(hand.output_sigma(0.02, 8), 0.02 * 1.5 / math.sqrt(2))
+    with pytest.raises(hand.StudyError):
+        hand.output_sigma(0.02, 0)
