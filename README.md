@@ -2,7 +2,7 @@
 
 waitlessrf is a Python library of layout primitives for the IHP SG13G2 process and the blocks built from them. The first block is a 3.1 to 4.85 GHz resistive-feedback npn13G2 low-noise amplifier with a switchable bias cell that wakes it within 50 ns, for a duty-cycled UWB receiver.
 
-A primitive is asked for by a small TOML request in requests/. The library checks the request, draws the device cores with the kit's KLayout PCells, writes a Magic Tcl script that places and wires them, and writes an xschem symbol and the netlist of the intended devices, which each primitive computes from the request alone and not from its placement. A placement fault that draws a unit as a dummy or leaves one out therefore shows up in LVS.
+A primitive is asked for by a small TOML request in requests/. The library checks the request, draws the device cores with the kit's KLayout PCells, writes a Magic Tcl script that places and wires them, and writes an xschem symbol and the netlist of the intended devices, which each primitive computes from the request alone and not from its placement. A placement fault that draws a unit as a dummy therefore shows up in LVS, and one that places a different number of devices stops the build.
 
 ## Primitives
 
@@ -32,4 +32,4 @@ The project needs the installed `signoff` command. Its configurations are signof
 
 ## Documents
 
-The reference manual is in doc/, with the project's design review in doc/design_review.rst.
+The reference manual is in doc/, with the primitives' results and mismatch in doc/primitives.rst and the project's design review in doc/design_review.rst.
