@@ -1,25 +1,21 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from waitlessrf import ngspice  # noqa: E402
 from waitlessrf.request import load  # noqa: E402
 
 FOLDER = ROOT / "build" / "studies" / "mirror_mismatch_hand"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 MIRRORS = ["mos_mirror_n114", "mos_mirror_p8"]
 CORNERS = {"tt": ("mos_tt", 27), "slow_cold": ("mos_ss", -40)}
 REFERENCE_A = 20e-6
 VDD = 1.2
 STEP = {"delvto": 1e-3, "factuo": 0.01, "w": 10e-9, "l": 10e-9}
-
-PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
+FIGURES = ["gm_id", "systematic_pct"] + [f"s_{name}" for name in STEP]
 
 
 class StudyError(Exception):
@@ -79,17 +75,6 @@ echo "systematic_pct = $&systematic"
 """
 
 
-def run(name, text):
-    (FOLDER / f"{name}.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=FOLDER, env=env, capture_output=True, text=True, timeout=300)
-    values = {key: float(value) for key, value in PRINTED.findall(result.stdout)}
-    expected = {"gm_id", "systematic_pct"} | {f"s_{name}" for name in STEP}
-    if result.returncode != 0 or not expected <= set(values):
-        raise StudyError(f"{name}: ngspice failed or printed {sorted(values)}\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
-    return values
-
-
 def unit_sigma(figures, kit, area_um2):
     """One unit's relative current sigma from the threshold, current-factor, width and length terms."""
     terms = [figures["s_delvto"] * kit["delvto"] / math.sqrt(area_um2),
@@ -106,19 +91,16 @@ def output_sigma(unit, units):
 
 
 def main():
-    if FOLDER.exists():
-        shutil.rmtree(FOLDER)
-    FOLDER.mkdir(parents=True)
-    shutil.copy(MODELS.parent / ".spiceinit", FOLDER / ".spiceinit")
+    ngspice.fresh_folder(FOLDER)
     lines = ["| Mirror | Output | Units | Corner | gm/Id 1/V | Unit sigma % | Output sigma % | 3 sigma % | Systematic % |",
              "|---|---|---|---|---|---|---|---|---|"]
     for cell in MIRRORS:
         request = load(ROOT / "requests" / f"{cell}.toml")
         data = request.data
-        kit = coefficients(MODELS / "sg13g2_moslv_mismatch.lib", data["device"].split("_")[-1])
+        kit = coefficients(ngspice.models() / "sg13g2_moslv_mismatch.lib", data["device"].split("_")[-1])
         area = data["w_nm"] * data["fingers"] * data["l_nm"] / 1e6
         for corner in CORNERS:
-            figures = run(f"{cell}_{corner}", deck(request, corner))
+            figures = ngspice.run(FOLDER, f"{cell}_{corner}", deck(request, corner), FIGURES)
             unit = unit_sigma(figures, kit, area)
             for index, units in enumerate(data["ratios"][1:], start=1):
                 sigma = output_sigma(unit, units)
@@ -130,5 +112,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except (StudyError, ngspice.SimulationError) as error:
         sys.exit(f"mirror_mismatch_hand: {error}")

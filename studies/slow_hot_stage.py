@@ -1,11 +1,11 @@
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from waitlessrf import ngspice  # noqa: E402
+
 FOLDER = ROOT / "build" / "studies" / "slow_hot_stage"
 UNITS = 24
 RF_SLOW_COLD = 363.0
@@ -17,22 +17,10 @@ CORNERS = {
 }
 CASES = [("slow_cold", 3.5), ("slow_hot", 3.5), ("fast_hot", 4.3), ("fast_hot", 4.66)]
 
-MEASURED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
-
-
-def ngspice(name, text):
-    path = FOLDER / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=FOLDER, capture_output=True, text=True, timeout=300)
-    values = {key: float(value) for key, value in MEASURED.findall(result.stdout)}
-    if result.returncode != 0 or not values:
-        raise RuntimeError(f"{name}: ngspice failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return values
-
 
 def rppd(corner):
     values = CORNERS[corner]
-    return ngspice(f"rppd_{corner}", f"""rppd value
+    return ngspice.run(FOLDER, f"rppd_{corner}", f"""rppd value
 .lib cornerRES.lib {values['res']}
 .temp {values['temp']}
 V1 a 0 1
@@ -44,14 +32,14 @@ let ohms = -1 / i(V1)
 echo "ohms = $&ohms"
 .endc
 .end
-""")["ohms"]
+""", ["ohms"])["ohms"]
 
 
 def stage(corner, current_ma, rf):
     values = CORNERS[corner]
     units = "\n".join(f"XQ{index} c b 0 0 npn13G2 Nx=1" for index in range(1, UNITS + 1))
     # ideal load, feedback resistor and coupling capacitors, as the second review assumed
-    return ngspice(f"stage_{corner}_{current_ma}", f"""common-emitter stage of {UNITS} npn13G2 units
+    return ngspice.run(FOLDER, f"stage_{corner}_{current_ma}", f"""common-emitter stage of {UNITS} npn13G2 units
 .lib cornerMOSlv.lib {values['mos']}
 .lib cornerRES.lib {values['res']}
 .lib cornerHBT.lib {values['hbt']}
@@ -76,12 +64,12 @@ meas ac s21_min_db min s21
 meas ac s11_max_db max s11
 .endc
 .end
-""")
+""", ["vc", "s21_min_db", "s11_max_db"])
 
 
 def pmos_shortfall(length):
     """Load PMOS current at 0.25 V source-drain against 0.62 V, at slow_cold with the gate line at 0.52 V."""
-    return ngspice(f"pmos_{length}", f"""load PMOS at two drain voltages
+    return ngspice.run(FOLDER, f"pmos_{length}", f"""load PMOS at two drain voltages
 .lib cornerMOSlv.lib mos_ss
 .temp -40
 Vs s 0 1.14
@@ -98,12 +86,12 @@ let shortfall = 100 * (1 - op1.low / -i(Vd))
 echo "shortfall_pct = $&shortfall"
 .endc
 .end
-""")["shortfall_pct"]
+""", ["shortfall_pct"])["shortfall_pct"]
 
 
 def nmos_share(mos, temp):
     """Drain current of a weak-inversion core NMOS (W/L 400) 150 mV below the gate voltage that carries 50 uA, as a share."""
-    return ngspice(f"nmos_{mos}_{temp}", f"""core NMOS 150 mV below its operating gate voltage
+    return ngspice.run(FOLDER, f"nmos_{mos}_{temp}", f"""core NMOS 150 mV below its operating gate voltage
 .lib cornerMOSlv.lib {mos}
 .temp {temp}
 Vd d 0 0.5
@@ -120,16 +108,11 @@ let share = 100 * ilow / 50u
 echo "share_pct = $&share"
 .endc
 .end
-""")["share_pct"]
+""", ["share_pct"])["share_pct"]
 
 
 def main():
-    if FOLDER.exists():
-        shutil.rmtree(FOLDER)
-    FOLDER.mkdir(parents=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit, FOLDER / ".spiceinit")
-    os.environ["PDK"] = "ihp-sg13g2"
+    ngspice.fresh_folder(FOLDER)
 
     reference = rppd("slow_cold")
     print("| corner | Ic | RF | Vc | S21 least | S11 greatest |")
