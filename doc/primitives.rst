@@ -287,7 +287,7 @@ Each bench figure was checked against a hand calculation from the kit's typical 
      - 16 units of 14.4 x 14.4 um at 1.5 fF/um² and 40 aF/um of perimeter give 5.014 pF
      - 5.039 pF, with 25 fF of wiring between the plates
 
-The rppd Rref array of five 1 x 3.5 um segments in series comes to 4900 ohm by hand, and the rsil array of four 1 x 5 um segments to 176 ohm. They have no committed bench. A copy of the res_array_rf bench, run on each with ``signoff sim`` at tt on commit 66642d1, gave 4846 ohm and 173.3 ohm on both the intended-device netlist and the extracted one.
+From the same typical sheet and head resistance, the rppd Rref array of five 1 x 3.5 um segments in series comes to 5 times (260 ohm/sq times 3.5 squares plus 70 ohm), or 4900 ohm. The rsil array of four 1 x 5 um segments comes to 4 times (7 ohm/sq times 5 squares plus 9 ohm), or 176 ohm. They have no committed bench. A copy of the res_array_rf bench, run on each with ``signoff sim`` at tt on commit d20fcde, gave 4846 ohm and 173.3 ohm on both the intended-device netlist and the extracted one.
 
 Mismatch
 --------
@@ -378,7 +378,7 @@ The kit puts random mismatch only into its mismatch corner libraries, and ``sign
 
 The ratio rows of signoff/primitives.toml bound the figures at the corners without mismatch. With mismatch, the mean and 3 sigma together exceed 5 % for both NMOS outputs at both corners, for the PMOS output at slow_cold (-5.6 %) and for both HBT arrays. The mean of each mirror figure is the systematic error of the outputs' drain voltage against the reference's.
 
-The hand check takes one unit's sigma as the root sum of squares of (gm/Id) sigma_VT, sigma_beta/beta and the width and length terms, and sigma_out = sigma_unit sqrt(1 + 1/n) for an output of n units against the single reference unit. ``python3 studies/mirror_mismatch_hand.py`` reads the coefficients from the kit's MOS mismatch library and takes gm/Id and the current's sensitivity to width and length from an operating point of one reference and one output unit at 20 uA, with the typical models at 27 C and the slow ones at -40 C. The width and length terms add about 3 % to the PMOS figure and nothing visible to the NMOS one. For the HBTs the area factor alone gives the array's error a sigma of 10 % sqrt(1 + 1/N), and the pair's delta-Vbe a sigma of VT 0.1 sqrt(1 + 1/8), which is 2.74 mV at 27 C.
+The expected figures are the hand check. It takes one unit's sigma as the root sum of squares of (gm/Id) sigma_VT, sigma_beta/beta and the width and length terms, and sigma_out = sigma_unit sqrt(1 + 1/n) for an output of n units against the single reference unit. ``python3 studies/mirror_mismatch_hand.py`` reads the coefficients from the kit's MOS mismatch library and takes gm/Id and the current's sensitivity to width and length from an operating point of one reference and one output unit at 20 uA, with the typical models at 27 C and the slow ones at -40 C. The width and length terms add about 3 % to the PMOS figure and nothing visible to the NMOS one. For the HBTs the area factor alone gives the array's error a sigma of 10 % sqrt(1 + 1/N), and the pair's delta-Vbe a sigma of VT 0.1 sqrt(1 + 1/8), which is 2.74 mV at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -386,8 +386,8 @@ The hand check takes one unit's sigma as the root sum of squares of (gm/Id) sigm
    * - figure
      - corner
      - gm/Id
-     - sigma by hand
-     - 3 sigma by hand
+     - expected sigma
+     - expected 3 sigma
      - 3 sigma simulated
    * - mirror_n114 out1
      - tt
@@ -444,6 +444,6 @@ The hand check takes one unit's sigma as the root sum of squares of (gm/Id) sigm
      - 14.9 %
      - 15.6 %
 
-The sigma of a sigma from 300 samples is about 4 % of its value, and the hand and simulated figures agree within 5 %, except hbt_array_12, whose simulated sigma is 8 % under its hand figure.
+The sigma of a sigma from 300 samples is about 4 % of its value, and the expected and simulated figures agree within 5 %, except hbt_array_12, whose simulated sigma is 8 % under its expected one.
 
 The hbt_array replica unit sets a voltage and is no current reference for the array. Its own area error goes into the array's current in full, so the array current against N times the replica's has a sigma of about 10 % whatever N is, and an array bias that must hold a few percent needs a current set outside the array. The kit's 10 % area sigma does not shrink with emitter count or area, which makes every npn13G2 ratio in these simulations worse than larger devices would give on silicon.
