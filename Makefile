@@ -7,11 +7,13 @@ REQUESTS := $(sort $(wildcard requests/*.toml))
 CELLS := $(notdir $(basename $(REQUESTS)))
 # cells without devices, which neither LVS can compare, get the ring check instead
 RING_CELLS := $(filter guard_ring_%,$(CELLS))
-LVS_CELLS := $(filter-out $(RING_CELLS),$(CELLS))
+# the kit's LVS deck can't measure a project spiral, so the spiral check stands in for it
+SPIRAL_CELLS := $(filter spiral_%,$(CELLS))
+LVS_CELLS := $(filter-out $(RING_CELLS) $(SPIRAL_CELLS),$(CELLS))
 SOURCES := $(wildcard waitlessrf/*.py waitlessrf/*/*.py)
 CONFIGS := signoff/primitives.toml signoff/lna.toml
 
-.PHONY: all lvs rings layout pytest signoff test pending clean
+.PHONY: all lvs rings spirals layout pytest signoff test pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -37,6 +39,13 @@ build/rings/%.ok: build/$$*/$$*.gds
 	$(PYTHON) -m waitlessrf.checks.ring_net build/$*/$*.gds ring
 	touch $@
 
+spirals: $(foreach cell,$(SPIRAL_CELLS),build/spirals/$(cell).ok)
+
+build/spirals/%.ok: build/$$*/$$*.gds requests/$$*.toml
+	mkdir -p build/spirals
+	$(PYTHON) -m waitlessrf.checks.spiral build/$*/$*.gds requests/$*.toml
+	touch $@
+
 layout: $(foreach cell,$(CELLS),build/layout/$(cell).ok)
 
 # the guard-ring check takes the ring kind that the cell's request names
@@ -45,6 +54,7 @@ build/layout/%.ok: build/$$*/$$*.gds requests/$$*.toml
 	kind=$$($(PYTHON) -m waitlessrf ring requests/$*.toml) && \
 	$(PYTHON) -m waitlessrf.checks.guard_ring build/$*/$*.gds --ring $$kind
 	$(PYTHON) -m waitlessrf.checks.pin_grid build/$*/$*.gds
+	$(PYTHON) -m waitlessrf.checks.wide_metal build/$*/$*.gds
 	touch $@
 
 pytest:
@@ -56,7 +66,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: all lvs rings layout
+test: all lvs rings spirals layout
 	$(MAKE) pytest
 	$(MAKE) signoff
 	$(MAKE) pending

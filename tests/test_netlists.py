@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from waitlessrf.primitives import BUILDERS, cap_array, guard_ring, hbt_array, hbt_pair, mos_mirror, res_array
+from waitlessrf.primitives import BUILDERS, cap_array, guard_ring, hbt_array, hbt_pair, mos_mirror, res_array, spiral
 from waitlessrf.request import load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +28,10 @@ DEVICES = {
     "cap_array_1p": {"top": 4},
     "guard_ring_ptap": {},
     "guard_ring_ntap": {},
+    # one inductor2 or inductor3 device, p1 first
+    "spiral_rsm": {"p1": 1},
+    "spiral_ct": {"p1": 1},
+    "spiral_1n": {"p1": 1},
 }
 DUMMY_NODES = {"mos_mirror": "s", "hbt_array": "e", "hbt_pair": "e", "res_array": "sub"}
 
@@ -67,7 +71,8 @@ def test_netlist_does_not_call_the_layout(monkeypatch, request_):
                           (hbt_pair, ["placement", "build"]),
                           (res_array, ["slots", "load_cores", "build"]),
                           (cap_array, ["load_cores", "build"]),
-                          (guard_ring, ["draw_ring", "build"])):
+                          (guard_ring, ["draw_ring", "build"]),
+                          (spiral, ["tracks", "spiral_path", "outline", "draw_plain", "draw_tapped", "build"])):
         for name in names:
             monkeypatch.setattr(module, name, layout)
     BUILDERS[request_.type].netlist(request_)

@@ -47,6 +47,19 @@ def waitlessrf(*arguments):
     ("pair_three_sides", "units"),
     ("pair_units_zero", "units"),
     ("pair_ring_ntap", "ring"),
+    ("spiral_width_under", "width"),
+    ("spiral_width_over", "width"),
+    ("spiral_spacing_under", "spacing"),
+    ("spiral_turns_no_fit", "turns"),
+    ("spiral_inner_small", "turns"),
+    ("spiral_turns_quarter", "turns"),
+    ("spiral_turns_text", "turns"),
+    ("spiral_turns_over", "turns"),
+    ("spiral_tap_half", "turns"),
+    ("spiral_tap_rings_over", "turns"),
+    ("spiral_tap_text", "centre_tap"),
+    ("spiral_shape_circle", "shape"),
+    ("spiral_diameter_odd", "outer_diameter"),
     ("not_toml", "file"),
     ("absent", "file"),
 ])
@@ -63,7 +76,8 @@ def test_rejected(tmp_path, name, field):
 
 
 @pytest.mark.parametrize("name", ["mirror_low", "mirror_high", "mirror_w_narrow_even", "ring_low", "ring_high",
-                                  "pair_units_high", "hbt_units_high"])
+                                  "pair_units_high", "hbt_units_high", "spiral_low", "spiral_high",
+                                  "spiral_tap_high", "spiral_inner_at_limit"])
 def test_accepted_at_limits(name):
     result = waitlessrf("check", f"{CASES}/{name}.toml")
     assert result.returncode == 0, result.stderr
@@ -79,6 +93,16 @@ def test_ring_kind(name, kind):
     result = waitlessrf("ring", name)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == kind
+
+
+@pytest.mark.parametrize("name, words", [
+    ("spiral_turns_no_fit", "6 tracks of 10 um at 2 um spacing do not fit in 100 um"),
+    ("spiral_inner_small", "the inner diameter of 19.98 um is under 0.2 of the outer diameter (20 um)"),
+])
+def test_spiral_fit_messages(name, words):
+    result = waitlessrf("check", f"{CASES}/{name}.toml")
+    assert result.returncode != 0
+    assert words in result.stderr
 
 
 def test_ring_kind_of_a_missing_base_fails():

@@ -32,6 +32,18 @@ RES_WIDTH_NM = (500, 10000)
 RES_LENGTH_NM = (500, 100000)
 MIM_SIDE_NM = (1140, 75000)
 
+# spiral on TopMetal2: TM2.a and TM2.b at the low end. Slt.c.TM2 asks for slits in lines wider than
+# 30 um, and a diagonal drawn on the grid comes out up to 7 nm wider than asked, so 29 um is the top.
+SPIRAL_WIDTH_NM = (2000, 29000)
+SPIRAL_SPACING_NM = (2000, 50000)
+SPIRAL_DIAMETER_NM = (20000, 1000000)
+SPIRAL_TURNS = (1, 10)
+SPIRAL_RINGS = (2, 8)
+SPIRAL_SHAPES = ("octagon", "square")
+
+# an inner diameter under a fifth of the outer adds series resistance and little inductance
+SPIRAL_INNER_FRACTION = 0.2
+
 # Under 2.4 um the cmim PCell fits one Vmim across the side and draws its TopMetal1 1.26 um
 # wide, below the 1.64 um of TM1.a. Sides of 2.4 to 75 um keep a unit inside MIM.f and MIM.g.
 MIM_SMALLEST_DRAWN_SIDE_NM = 2400

@@ -66,9 +66,9 @@ def _require(path, data, name, kind):
     return value
 
 
-def _in_range(path, name, value, low, high, unit=""):
+def _in_range(path, name, value, low, high, unit="", source="the kit's range"):
     if not low <= value <= high:
-        raise RequestError(path, name, f"{value}{unit} is outside the kit's range {low}{unit} to {high}{unit}")
+        raise RequestError(path, name, f"{value}{unit} is outside {source} {low}{unit} to {high}{unit}")
 
 
 def _device(path, data, devices, kind):
@@ -191,6 +191,58 @@ def _check_cap_array(path, data):
     return out
 
 
+def spiral_levels(turns, centre_tap):
+    """The number of concentric tracks: a ring each for a centre-tapped coil; for a spiral,
+    one for each started turn and one more for the inner end of a whole number of turns."""
+    if centre_tap:
+        return int(turns)
+    return int(turns) + 1
+
+
+def _check_spiral(path, data):
+    out = {}
+    shape = _require(path, data, "shape", str)
+    if shape not in kit.SPIRAL_SHAPES:
+        raise RequestError(path, "shape", f"'{shape}' is not one of {', '.join(kit.SPIRAL_SHAPES)}")
+    out["shape"] = shape
+    out["diameter_nm"] = _size(path, data, "outer_diameter", *kit.SPIRAL_DIAMETER_NM)
+    out["width_nm"] = _size(path, data, "width", *kit.SPIRAL_WIDTH_NM)
+    out["spacing_nm"] = _size(path, data, "spacing", *kit.SPIRAL_SPACING_NM)
+    for key, name in (("diameter_nm", "outer_diameter"), ("width_nm", "width")):
+        if out[key] % (2 * kit.MANUFACTURING_GRID_NM):
+            raise RequestError(path, name, f"{out[key]} nm is not a multiple of 10 nm, so its half is off the grid")
+    centre_tap = data.get("centre_tap", False)
+    if not isinstance(centre_tap, bool):
+        raise RequestError(path, "centre_tap", f"'{centre_tap}' is not true or false")
+    out["centre_tap"] = centre_tap
+    turns = _require(path, data, "turns", object)
+    if isinstance(turns, bool) or not isinstance(turns, (int, float)) or not math.isfinite(turns):
+        raise RequestError(path, "turns", f"'{turns}' is not a number")
+    if centre_tap:
+        if turns != int(turns):
+            raise RequestError(path, "turns", f"{turns} is not a whole number; a centre-tapped coil has whole rings")
+        _in_range(path, "turns", int(turns), *kit.SPIRAL_RINGS, source="the generator's range")
+    else:
+        if turns * 2 != int(turns * 2):
+            raise RequestError(path, "turns", f"{turns} is not a whole or half number of turns")
+        _in_range(path, "turns", turns, *kit.SPIRAL_TURNS, source="the generator's range")
+    out["turns"] = int(turns) if turns == int(turns) else float(turns)
+
+    # inner diameter across the flats of the innermost track
+    levels = spiral_levels(out["turns"], centre_tap)
+    inner = out["diameter_nm"] - 2 * (levels * out["width_nm"] + (levels - 1) * out["spacing_nm"])
+    if inner <= 0:
+        raise RequestError(path, "turns", f"{levels} tracks of {out['width_nm'] / 1000:g} um at "
+                           f"{out['spacing_nm'] / 1000:g} um spacing do not fit in {out['diameter_nm'] / 1000:g} um")
+    least = kit.SPIRAL_INNER_FRACTION * out["diameter_nm"]
+    if inner < least:
+        raise RequestError(path, "turns", f"the inner diameter of {inner / 1000:g} um is under "
+                           f"{kit.SPIRAL_INNER_FRACTION:g} of the outer diameter ({least / 1000:g} um)")
+    out["inner_diameter_nm"] = inner
+    out["ring"] = _ring(path, data, ("ptap",))
+    return out
+
+
 def _check_guard_ring(path, data):
     out = {}
     out["ring"] = _ring(path, data, RING_KINDS)
@@ -227,6 +279,7 @@ CHECKERS = {
     "hbt_pair": _check_hbt_pair,
     "res_array": _check_res_array,
     "cap_array": _check_cap_array,
+    "spiral": _check_spiral,
     "guard_ring": _check_guard_ring,
     "abutment": _check_abutment,
 }
@@ -251,6 +304,7 @@ def load(path):
         "hbt_pair": {"type", "device", "units", "emitters", "dummies", "ring"},
         "res_array": {"type", "device", "w", "l", "segments", "connection", "dummies", "ring"},
         "cap_array": {"type", "device", "w", "l", "rows", "columns", "ring"},
+        "spiral": {"type", "shape", "outer_diameter", "width", "spacing", "turns", "centre_tap", "ring"},
         "guard_ring": {"type", "ring", "inner_width", "inner_height", "width"},
         "abutment": {"type", "cell", "arrangement", "ring_cell"},
     }[kind]

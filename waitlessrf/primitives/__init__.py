@@ -1,4 +1,4 @@
-from . import guard_ring, mos_mirror, hbt_array, hbt_pair, res_array, cap_array, abutment
+from . import guard_ring, mos_mirror, hbt_array, hbt_pair, res_array, cap_array, spiral, abutment
 
 BUILDERS = {
     "guard_ring": guard_ring,
@@ -7,5 +7,6 @@ BUILDERS = {
     "hbt_pair": hbt_pair,
     "res_array": res_array,
     "cap_array": cap_array,
+    "spiral": spiral,
     "abutment": abutment,
 }

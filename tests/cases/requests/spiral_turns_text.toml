@@ -1,0 +1,7 @@
+type = "spiral"
+shape = "octagon"
+outer_diameter = "200u"
+width = "5u"
+spacing = "2u"
+turns = "two"
+ring = "ptap"
