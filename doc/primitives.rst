@@ -37,6 +37,8 @@ Requests
 
 A request that is not valid TOML, lacks a field, has an unknown field, names an unknown device, or gives a size off the 5 nm grid or outside the kit's range stops the build with a message naming the file and the field, and nothing is written into build/. Sizes are in um, as numbers or strings such as "2u".
 
+A spiral's width and outer diameter must be multiples of 10 nm, so that their halves stay on the grid. Its width stops at 29 um because Slt.c.TM2 asks for slits in TopMetal2 wider than 30 um, and a diagonal drawn on the grid comes out a few nm wider than asked. A request whose tracks do not fit in the outer diameter is refused, and so is one whose inner diameter, across the flats of the innermost track, is under a fifth of the outer diameter, where further turns add series resistance and little inductance.
+
 .. list-table::
    :header-rows: 1
 
@@ -52,6 +54,8 @@ A request that is not valid TOML, lacks a field, has an unknown field, names an 
      - device (rppd or rsil), w, l (of one segment), segments, connection (series or parallel), dummies (segments at each end), ring (ptap)
    * - cap_array
      - device (cap_cmim), w, l (of one unit, 2.4 to 75 um), rows, columns, ring (ptap)
+   * - spiral
+     - shape (octagon or square), outer_diameter, width (2 to 29 um), spacing (at least 2 um), turns (whole or half, 1 to 10; with a centre tap, whole rings, 2 to 8), centre_tap (true or false, false if left out), ring (ptap)
    * - guard_ring
      - ring (ptap or ntap), inner_width, inner_height, width, each on the 0.05 um placement grid
    * - abutment
@@ -125,6 +129,20 @@ cap_array
    sub     Metal1    substrate, the ring
    ======= ========= =================================
 
+spiral
+   An octagonal or square coil on TopMetal2 under the kit's inductor marker IND, drawn with klayout.db into a core and read into Magic like the device cores. Track k has its centre line k pitches inside the outer one. A plain spiral starts at the middle of the bottom side of the outer track, runs counter-clockwise and passes to the next track inward in the bottom-left corner, on a 45 degree diagonal for the octagon. It ends at the middle of the top side of the innermost track for a half count of turns, or at the bottom for a whole count, and a TopMetal1 underpass takes that end outside the coil. A centre-tapped coil has one closed ring a turn, the rings joined by crossings alternately at the top and the bottom, one link of each crossing on TopMetal2 and the other on a TopMetal1 bridge with TopVia2 arrays at its ends. The centre tap is the middle of the innermost ring on the side without a crossing, led out on Metal5 under the bridges. The geometry of the model and of the layout is written out in the Inductor model section. Diagonals are drawn on the 5 nm grid at a width and spacing rounded up, never down. A ptap ring stands 20 um outside the coil. The IND pins and the LA, LB and inductor2 or inductor3 texts are those that the kit's LVS deck looks for.
+
+   ======= ========= =================================
+   pin     metal     net
+   ======= ========= =================================
+   p1      TopMetal2 outer end, at the bottom
+   p2      TopMetal2 inner end through the underpass, at the top for a half count and at the bottom for a whole count; the other end of a centre-tapped coil
+   ct      TopMetal1 centre tap, at the top or the bottom
+   sub     Metal1    substrate, the ring
+   ======= ========= =================================
+
+   The netlist holds one kit device, inductor2 or inductor3, with the drawn width, spacing, inner diameter and turns, and the values of the project's model (see Inductor model).
+
 guard_ring
    A tap ring with one row of contacts along its middle, and its single pin ring on Metal1.
 
@@ -147,8 +165,14 @@ The layout checks run on every cell (``make layout``).
      - a tap ring of the kind that the request names is closed in Activ, implant and Metal1, its contacts leave no stretch longer than 2 um, and every device (MOS gate, npn13G2, poly resistor, MIM) lies inside one of its holes. A PMOS mirror's ring is its ntap well tie, and every other cell's is a ptap ring.
    * - pin grid (waitlessrf/checks/pin_grid.py)
      - the top cell has pins, each pin is a box with its centre on the 0.05 um placement grid and its edges on the 5 nm manufacturing grid, and each carries exactly one label on its own metal
+   * - wide metal (waitlessrf/checks/wide_metal.py)
+     - no metal comes closer than 0.22 um to a Metal1 line wider than 0.3 um, or 0.24 um to a Metal2 to Metal5 line wider than 0.39 um, over a parallel run longer than 1 um; none closer than 0.6 um to a Metal1 to Metal5 line where width and run both pass 10 um; and none closer than 5 um to a TopMetal2 line wider than 5 um over a run longer than 50 um. As in the kit's TM2.bR, TopMetal2 under the inductor marker IND is left out, because the spirals keep 2 um between wide turns.
 
 Neither signoff's LVS nor the kit's KLayout LVS can compare a cell without devices, so the guard rings and their pair are judged by the ring check. It requires a single closed Metal1 net with every contact on Metal1 and Activ and one label, the ring's, in the top cell. The pending list carries this under a tool row.
+
+Neither can compare a spiral either. signoff's lvs hands inductor2 and inductor3 to the kit's KLayout deck, which counts the separate pieces of TopMetal2 under IND as turns and takes the diameter from the marker's edges, as the kit's own symmetric coil is drawn. It reads spiral_rsm as d=0 and nr_r=2 against the drawn 178 um and 2.5 turns, and spiral_1n likewise. It finds no inductor3 in spiral_ct, because it looks for LA and LB on TopMetal1 and LC on TopMetal2, where the project's coil has p1 and p2 on TopMetal2 and the tap on TopMetal1. The spirals are therefore left out of ``make lvs``, the pending list carries a tool row, and the spiral check (waitlessrf/checks/spiral.py, ``make spirals``) stands in. Along a horizontal line through the coil it finds on each side the number of TopMetal2 tracks that the request implies, each within 5 nm of its place, which fixes the width, spacing, outer diameter and turns. It also requires p1, p2 and the tap labelled once each on one conductor of TopMetal2, TopMetal1 and Metal5 joined through their vias, with no coil metal left unjoined. The left side's line lies a quarter of a diagonal pitch above the centre, where an octagon's left sides are farthest from their corners. A short between turns elsewhere than on that line goes unseen.
+
+signoff signs each spiral off on the model's netlist, build/CELL/CELL.extracted.spice, named as ``extracted`` in signoff/primitives.toml, because Magic sees the coil as one wire. It holds the inductor device with the model's values and the model's capacitances and substrate network as wiring, and signoff's pex requires it to match the schematic and to hold at least half of Magic's capacitance. The device model itself is waitlessrf/models/inductor.spice, given to signoff as spice.include.
 
 Benches
 -------
@@ -447,3 +471,93 @@ The expected figures are the hand check. It takes one unit's sigma as the root s
 The sigma of a sigma from 300 samples is about 4 % of its value, and the expected and simulated figures agree within 5 %, except hbt_array_12, whose simulated sigma is 8 % under its expected one.
 
 The hbt_array replica unit sets a voltage and is no current reference for the array. Its own area error goes into the array's current in full, so the array current against N times the replica's has a sigma of about 10 % whatever N is, and an array bias that must hold a few percent needs a current set outside the array. The kit's 10 % area sigma does not shrink with emitter count or area, which makes every npn13G2 ratio in these simulations worse than larger devices would give on silicon.
+
+Inductor model
+--------------
+
+waitlessrf/models/inductor.py computes a spiral's lumped model from its request alone, without the layout code. It lays the centre lines of the coil out as straight segments. The plain spiral runs from p1 at the middle of the bottom side of track 0 (shifted right by half a pitch for a whole count of turns) counter-clockwise to its inner end, with the transition to the next track on the line x + y = -(a_k + a_k+1)(1 + tan 22.5 deg)/2 for the octagon, where a_k is the distance from the centre to the centre line of track k. The underpass is a TopMetal1 segment from the inner end to the outer edge. The centre-tapped coil is two windings, p1 to the tap and the tap to p2, each half of every ring joined by ideal 45 degree crossings one pitch wide. The layout draws the same coil on the grid with the crossing's landings, which the model leaves out, as it leaves out the leads.
+
+The inductance is the Greenhouse sum over every pair of segments. A segment's partial self-inductance is Greenhouse's bar formula, (mu0 l / 2 pi)(ln(2 l / GMD) - 1 + AMSD / l), with the exact geometric mean distance of its rectangular section and AMSD = (w + t) / 3. Parallel segments use Grover's closed form for parallel filaments at the geometric mean distance of the two sections, perpendicular ones give zero, and segments at 45 degrees a numerical Neumann integral of the centre lines, which reproduces the closed form on parallel pairs within 0.1 %. The current-sheet formula of Mohan, Hershenson, Boyd and Lee, with their coefficients for the square and the octagon and the inner diameter of n turns, is the check on the sum.
+
+The series resistance is the TopMetal2 and TopMetal1 sheet resistance of the kit's Magic extraction rules, 11 and 18 mohm per square, times the squares of each segment, and the TopVia2 arrays at the kit's ITF figure of 1.1 ohm a via. The skin effect follows the dissertation's equation 4.7 with the thickness from the ITF file (3 um of TopMetal2), which puts the current in one face of the track and doubles the resistance of spiral_rsm by 2.5 GHz. In the SPICE model each winding's inductance is in series with its DC resistance and a parallel R and L, fitted to that resistance at 2.5 and 10 GHz. Its L is taken out of the winding's inductance, so the winding keeps its Greenhouse value at low frequency and loses up to Lp of it as the skin effect sets in.
+
+Cs is the overlap of the underpass or the crossing bridges with the TopMetal2 above them, at the ITF's 2.8 um of oxide. Cox is the kit's TopMetal2 area and fringe capacitance to substrate from the Magic rules, with fringe on both edges of every segment, split between the ends of each winding. Csub and Rsub are a slab of silicon 20 um deep at the target substrate resistivity of 50 ohm cm from the kit's process specification (section 2.13), the depth being the project's choice. It gives the dissertation's typical 1e-7 S/um^2 and 5.3e-3 fF/um^2.
+
+The figures below come from ``python3 -m waitlessrf.models.inductor requests/spiral_rsm.toml requests/spiral_ct.toml requests/spiral_1n.toml --ngspice build/inductor`` on commit 9c7dc2d. The same command simulates each extracted netlist with ngspice at 2.5 GHz, and its input impedance agrees with the Python figure within 4e-6 for all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - request
+     - geometry
+     - Greenhouse L
+     - current-sheet L
+     - Greenhouse against current sheet
+   * - spiral_rsm
+     - octagon, 300 um, 19 um wide, 2 um apart, 2.5 turns
+     - 2.470 nH
+     - 2.552 nH
+     - -3.2 %
+   * - spiral_ct
+     - octagon, 480 um, 8 um wide, 2 um apart, 5 rings with a centre tap
+     - 5.832 nH each half, 21.13 nH in all (k = 0.81)
+     - 21.99 nH in all
+     - -3.9 %, a rough reference only
+   * - spiral_1n
+     - square, 132 um, 10 um wide, 2 um apart, 2.5 turns
+     - 1.006 nH
+     - 1.088 nH
+     - -7.5 %
+
+The plan's bar for the sum against the current-sheet formula is 10 % on the square and octagonal spirals, and tests/test_inductor_model.py holds it on a square spiral.
+
+The two published coils are set beside the model below. Neither comparison is a pass mark. The RSM paper simulated its coil in HFSS over 1 um of aluminium, 5 um of oxide and silicon of 10 S/m, and gives only its inductance and Q. The textbook's coil is its own process's 6 nH half coil, whose geometry it does not give; spiral_ct is the project's coil whose half comes nearest it. Q is Im(Z)/Re(Z) at p1, with the other end of the half or the whole coil and the substrate grounded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - RSM paper
+     - spiral_rsm model
+     - textbook half coil
+     - spiral_ct half coil model
+   * - inductance
+     - 2 nH
+     - 2.470 nH
+     - 6 nH
+     - 5.832 nH
+   * - series resistance
+     - not given
+     - 1.229 ohm DC, 2.466 ohm at 2.5 GHz
+     - 9.3 ohm
+     - 5.237 ohm DC, 10.26 ohm at 2.43 GHz
+   * - capacitance
+     - not given
+     - Cs 9.4 fF, Cox 129 fF at each port
+     - Cs 220 fF, Gs 0.2 mS
+     - Cs 3.3 fF, Cox 159 fF at p1 and 318 fF at the tap
+   * - Q
+     - 12.54 at 2.5 GHz
+     - 11.44 at 2.5 GHz
+     - 8.33 at 2.43 GHz
+     - 4.39 at 2.43 GHz
+   * - peak Q
+     - not given
+     - 11.57 at 2.03 GHz
+     - not given
+     - 5.22 at 1.36 GHz
+   * - self-resonance
+     - not given
+     - 12.7 GHz
+     - not given
+     - 6.49 GHz
+
+The textbook gives its whole coil as 12 nH, 18.6 ohm and Q 7.2 at 2.43 GHz, twice the half. The model's whole coil is 21.13 nH with Q 1.50 at 2.43 GHz, since its halves couple with k = 0.81 and the whole coil resonates at 3.70 GHz. spiral_1n has a peak Q of 12.5 at 15.7 GHz and 6.11 at 2.5 GHz, with its self-resonance at 38 GHz.
+
+The model leaves out several effects, each of which moves a figure in a known direction:
+
+- The skin formula puts the current in one face of the track, which overstates the resistance at a few GHz. With both faces carrying current spiral_rsm would have 1.47 times its DC resistance at 2.5 GHz, not 2.
+- Cox counts the fringe on both edges of every track, although the neighbouring turn 2 um away shields most of it. The fringe is half of spiral_rsm's Cox, so Cox and the substrate loss are high and the self-resonance low.
+- Cs holds only the underpass or the crossings. The capacitance between neighbouring turns is left out, so Cs is far under the textbook's.
+- Proximity and current crowding, the inductance of the vias and leads, the Metal5 tap lead, the ptap ring and eddy currents in the substrate are left out.
+- The Greenhouse sum runs 4 to 12 % under the current-sheet formula on small square spirals with few turns.

@@ -13,6 +13,7 @@ A primitive is asked for by a small TOML request in requests/. The library check
 | mos_mirror | sg13_lv_nmos or sg13_lv_pmos, one reference and outputs with integer ratios, dummies, ring | d_ref d_out1 ... g s b |
 | res_array | rppd or rsil segments in series or parallel, dummy segments at both ends, ptap ring | p n sub |
 | cap_array | cap_cmim units in parallel on a grid, ptap ring | top bottom sub |
+| spiral | octagonal or square coil on TopMetal2 with a TopMetal1 underpass, or a centre-tapped coil with crossings, ptap ring; simulated on the project's lumped model | p1 p2 (ct) sub |
 | guard_ring | ptap or ntap ring around an inner area | ring |
 | abutment | two copies of a primitive side by side, the second mirrored | the copies' pins with a_ and b_, the shared ring once |
 | abutment, ring arrangement | a primitive with a guard_ring cell of its ring kind against its right edge | the primitive's pins |
@@ -24,7 +25,8 @@ The environment needs PDK_ROOT, with the kit in $PDK_ROOT/ihp-sg13g2. The Makefi
 | command | what it does |
 |---|---|
 | `make` | builds every view of every request into build/CELL/: the Magic Tcl script, GDS, SPICE and CDL netlists and the xschem symbol |
-| `make test` | runs pytest, the kit's KLayout LVS on every primitive, the guard-ring and pin-grid checks on every cell, the ring check on the device-free rings, and `signoff run` on every configuration, then prints signoff/pending |
+| `make test` | runs pytest, the kit's KLayout LVS on every primitive except the spirals, the guard-ring, pin-grid and wide-metal checks on every cell, the ring check on the device-free rings, the spiral check on the spirals, and `signoff run` on every configuration, then prints signoff/pending |
+| `python3 -m waitlessrf.models.inductor requests/spiral_rsm.toml` | prints a spiral's Greenhouse and current-sheet inductance, resistance, capacitances, Q and self-resonance |
 
 ## Sign-off
 
@@ -32,4 +34,4 @@ The project needs the installed `signoff` command. Its configurations are signof
 
 ## Documents
 
-The reference manual is in doc/, with the primitives' results and mismatch in doc/primitives.rst and the project's design review in doc/design_review.rst.
+The reference manual is in doc/, with the primitives' results, mismatch and inductor model in doc/primitives.rst and the project's design review in doc/design_review.rst.
