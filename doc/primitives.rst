@@ -37,7 +37,7 @@ Requests
 
 A request that is not valid TOML, lacks a field, has an unknown field, names an unknown device, or gives a size off the 5 nm grid or outside the kit's range stops the build with a message naming the file and the field, and nothing is written into build/. Sizes are in um, as numbers or strings such as "2u".
 
-A spiral's width and outer diameter must be multiples of 10 nm, so that their halves stay on the grid. Its width stops at 29 um because Slt.c.TM2 asks for slits in TopMetal2 wider than 30 um, and a diagonal drawn on the grid comes out a few nm wider than asked. A request whose tracks do not fit in the outer diameter is refused, and so is one whose inner diameter, across the flats of the innermost track, is under a fifth of the outer diameter, where further turns add series resistance and little inductance.
+A spiral's width and outer diameter must be multiples of 10 nm, so that their halves stay on the grid. Its width stops at 29 um because Slt.c.TM2 asks for slits in TopMetal2 wider than 30 um, and a diagonal drawn on the grid comes out a few nm wider than asked. A request whose tracks do not fit in the outer diameter is refused, and so is one whose inner diameter, across the flats of the innermost track, is under a fifth of the outer diameter, where further turns add series resistance and little inductance. The straight side of the innermost track must also reach, from its middle, a pitch and half a width for a plain spiral's end, or 2.5 widths and 2 spacings for a centre-tapped coil's crossing and its bridge landings.
 
 .. list-table::
    :header-rows: 1

@@ -52,6 +52,9 @@ def waitlessrf(*arguments):
     ("spiral_spacing_under", "spacing"),
     ("spiral_turns_no_fit", "turns"),
     ("spiral_inner_small", "turns"),
+    ("spiral_side_short", "turns"),
+    ("spiral_tap_side_short", "turns"),
+    ("spiral_tap_tight", "turns"),
     ("spiral_turns_quarter", "turns"),
     ("spiral_turns_text", "turns"),
     ("spiral_turns_over", "turns"),
@@ -77,7 +80,8 @@ def test_rejected(tmp_path, name, field):
 
 @pytest.mark.parametrize("name", ["mirror_low", "mirror_high", "mirror_w_narrow_even", "ring_low", "ring_high",
                                   "pair_units_high", "hbt_units_high", "spiral_low", "spiral_high",
-                                  "spiral_tap_high", "spiral_inner_at_limit"])
+                                  "spiral_tap_high", "spiral_inner_at_limit", "spiral_side_at_limit",
+                                  "spiral_tap_side_at_limit"])
 def test_accepted_at_limits(name):
     result = waitlessrf("check", f"{CASES}/{name}.toml")
     assert result.returncode == 0, result.stderr
@@ -97,7 +101,8 @@ def test_ring_kind(name, kind):
 
 @pytest.mark.parametrize("name, words", [
     ("spiral_turns_no_fit", "6 tracks of 10 um at 2 um spacing do not fit in 100 um"),
-    ("spiral_inner_small", "the inner diameter of 19.98 um is under 0.2 of the outer diameter (20 um)"),
+    ("spiral_inner_small", "the inner diameter of 21.96 um is under 0.2 of the outer diameter (22 um)"),
+    ("spiral_side_short", "the innermost track's side reaches 16.995 um from its middle, under the 17.000 um"),
 ])
 def test_spiral_fit_messages(name, words):
     result = waitlessrf("check", f"{CASES}/{name}.toml")

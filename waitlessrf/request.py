@@ -78,10 +78,10 @@ def _device(path, data, devices, kind):
     return device
 
 
-def _size(path, data, name, low, high):
+def _size(path, data, name, low, high, source="the kit's range"):
     """A size field in nm, within the range low to high."""
     value = _nm(path, name, _require(path, data, name, object))
-    _in_range(path, name, value, low, high, unit=" nm")
+    _in_range(path, name, value, low, high, unit=" nm", source=source)
     return value
 
 
@@ -205,7 +205,7 @@ def _check_spiral(path, data):
     if shape not in kit.SPIRAL_SHAPES:
         raise RequestError(path, "shape", f"'{shape}' is not one of {', '.join(kit.SPIRAL_SHAPES)}")
     out["shape"] = shape
-    out["diameter_nm"] = _size(path, data, "outer_diameter", *kit.SPIRAL_DIAMETER_NM)
+    out["diameter_nm"] = _size(path, data, "outer_diameter", *kit.SPIRAL_DIAMETER_NM, source="the generator's range")
     out["width_nm"] = _size(path, data, "width", *kit.SPIRAL_WIDTH_NM)
     out["spacing_nm"] = _size(path, data, "spacing", *kit.SPIRAL_SPACING_NM)
     for key, name in (("diameter_nm", "outer_diameter"), ("width_nm", "width")):
@@ -239,6 +239,16 @@ def _check_spiral(path, data):
         raise RequestError(path, "turns", f"the inner diameter of {inner / 1000:g} um is under "
                            f"{kit.SPIRAL_INNER_FRACTION:g} of the outer diameter ({least / 1000:g} um)")
     out["inner_diameter_nm"] = inner
+
+    # The innermost track's straight side takes the underpass landing, or the crossing with its
+    # bridge landings, which reach about 1.7 widths and 1.2 spacings from the middle.
+    width, pitch = out["width_nm"], out["width_nm"] + out["spacing_nm"]
+    apothem = inner / 2 + width / 2
+    half_side = apothem * math.tan(math.pi / 8) if shape == "octagon" else apothem
+    needed = 2.5 * width + 2 * out["spacing_nm"] if centre_tap else pitch + width / 2
+    if half_side < needed:
+        raise RequestError(path, "turns", f"the innermost track's side reaches {half_side / 1000:.3f} um from its middle, "
+                           f"under the {needed / 1000:.3f} um that its ends take")
     out["ring"] = _ring(path, data, ("ptap",))
     return out
 

@@ -130,10 +130,9 @@ def offset(t, p, q, side):
 
 
 def cross(first, second):
-    (k1, c1), (k2, c2) = first, second
-    rows = {"h": (0, 1, c1), "v": (1, 0, c1), "d+": (1, 1, c1), "d-": (1, -1, c1)}
-    a1, b1, e1 = rows[k1][0], rows[k1][1], c1
-    a2, b2, e2 = rows[k2][0], rows[k2][1], c2
+    """The corner where two lines of the kinds in GRADIENT meet."""
+    (k1, e1), (k2, e2) = first, second
+    (a1, b1), (a2, b2) = GRADIENT[k1], GRADIENT[k2]
     det = a1 * b2 - a2 * b1
     if det == 0:
         raise ValueError(f"parallel lines {first} and {second} have no corner")
@@ -151,7 +150,7 @@ def cap(p, q, reach):
         return "v", q[0] + reach * (1 if q[0] > p[0] else -1)
     if kind == "v":
         return "h", q[1] + reach * (1 if q[1] > p[1] else -1)
-    raise ValueError("a wire ends on an orthogonal segment")
+    raise ValueError(f"a wire ends on the diagonal {p} to {q}; its ends must be orthogonal")
 
 
 def outline(t, points, reach_start=0, reach_end=0):

@@ -1,7 +1,7 @@
 type = "spiral"
-shape = "octagon"
-outer_diameter = "100u"
-width = "10u"
-spacing = "5.005u"
-turns = 2.5
+shape = "square"
+outer_diameter = "110u"
+width = "4u"
+spacing = "6.005u"
+turns = 4.5
 ring = "ptap"
