@@ -1,9 +1,8 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from .layout import read_top, region
+from .layout import read_gds, region
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -18,7 +17,6 @@ MIM = (36, 0)
 POLYRES = (128, 0)
 
 BANDS = {"ptap": "Activ, pSD and Metal1 outside NWell", "ntap": "Activ and Metal1 in NWell outside pSD"}
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # a contact serves 1 um of ring either side, so a stretch of more than 2 um without one opens the loop
 CONTACT_REACH_UM = 1.0
@@ -26,18 +24,6 @@ CONTACT_REACH_UM = 1.0
 
 class GuardRingError(Exception):
     pass
-
-
-def _read(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise GuardRingError(f"{path} can't be read: {error.strerror}") from None
-    if head != GDS_HEADER:
-        raise GuardRingError(f"{path} is not a GDS file")
-    return read_top(path, GuardRingError)
 
 
 def _band(layout, top, kind):
@@ -100,7 +86,7 @@ def check(path, kind="ptap"):
     """Every device of the cell lies in a hole of a closed, fully contacted tap ring of the given kind."""
     if kind not in BANDS:
         raise GuardRingError(f"ring kind {kind} is not one of {', '.join(BANDS)}")
-    layout, top = _read(path)
+    layout, top = read_gds(path, GuardRingError)
     band = _band(layout, top, kind)
     contacts = region(layout, top, CONT)
     reach = round(CONTACT_REACH_UM / layout.dbu)

@@ -1,4 +1,8 @@
+from pathlib import Path
+
 import klayout.db as db
+
+GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 def read_top(path, error):
@@ -20,3 +24,16 @@ def region(layout, cell, layer):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index))
+
+
+def read_gds(path, error):
+    """Like read_top, for a file that must begin as a GDS stream does."""
+    path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as reason:
+        raise error(f"{path} can't be read: {reason.strerror}") from None
+    if head != GDS_HEADER:
+        raise error(f"{path} is not a GDS file")
+    return read_top(path, error)

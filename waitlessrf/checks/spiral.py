@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 from ..request import RequestError, load, spiral_levels
-from .layout import read_top, region
+from .layout import read_gds, region
 
 IND = (27, 0)
 TOPMETAL2 = (134, 0)
@@ -94,7 +94,7 @@ def check(gds_path, request_path):
         raise SpiralError(str(error)) from None
     if request.type != "spiral":
         raise SpiralError(f"{request_path} is a {request.type} request, not a spiral")
-    layout, top = read_top(gds_path, SpiralError)
+    layout, top = read_gds(gds_path, SpiralError)
 
     marker = region(layout, top, IND).merged()
     if marker.count() != 1 or not marker[0].is_box():

@@ -1,11 +1,10 @@
 import sys
 from collections import namedtuple
 from decimal import Decimal
-from pathlib import Path
 
 import klayout.db as db
 
-from .layout import read_top, region
+from .layout import read_gds, region
 
 METALS = {
     "Metal1": (8, 0),
@@ -16,7 +15,6 @@ METALS = {
     "TopMetal2": (134, 0),
 }
 IND = (27, 0)
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # lengths in nanometres: the least space beside a line wider than `width` over a parallel run longer than `run`
 Rule = namedtuple("Rule", "name layer space width run")
@@ -33,18 +31,6 @@ RULES = [
 
 class WideMetalError(Exception):
     pass
-
-
-def _read(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise WideMetalError(f"{path} can't be read: {error.strerror}") from None
-    if head != GDS_HEADER:
-        raise WideMetalError(f"{path} is not a GDS file")
-    return read_top(path, WideMetalError)
 
 
 def _picometres_per_unit(layout, path):
@@ -69,7 +55,7 @@ def _units(nanometres, scale, path):
 
 
 def _measure(path):
-    layout, top = _read(path)
+    layout, top = read_gds(path, WideMetalError)
     scale = _picometres_per_unit(layout, path)
     metals = {name: region(layout, top, layer).merged() for name, layer in METALS.items()}
     if all(metal.is_empty() for metal in metals.values()):
