@@ -1,3 +1,4 @@
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
@@ -37,3 +38,18 @@ def read_gds(path, error):
     if head != GDS_HEADER:
         raise error(f"{path} is not a GDS file")
     return read_top(path, error)
+
+
+def picometres_per_unit(layout, path, error):
+    """The layout's database unit in whole picometres, so that grids are judged exactly."""
+    picometres = layout.dbu * 1e6
+    whole = round(picometres)
+    if whole < 1 or abs(picometres - whole) > 1e-6 * picometres:
+        raise error(f"{path} has a database unit of {layout.dbu} um, not a whole number of picometres")
+    return whole
+
+
+def um(picometres):
+    """A length in picometres as um text with no trailing zeros."""
+    text = f"{Decimal(picometres) / 1_000_000:f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text

@@ -3,7 +3,7 @@ from decimal import Decimal
 
 import klayout.db as db
 
-from .layout import read_top
+from .layout import picometres_per_unit, read_top, um
 
 METALS = {
     "Metal1": 8,
@@ -26,21 +26,8 @@ class PinGridError(Exception):
     pass
 
 
-def _picometres_per_unit(layout, path):
-    picometres = layout.dbu * 1e6
-    whole = round(picometres)
-    if whole < 1 or abs(picometres - whole) > 1e-6 * picometres:
-        raise PinGridError(f"{path} has a database unit of {layout.dbu} um, not a whole number of picometres")
-    return whole
-
-
-def _um(picometres):
-    text = f"{Decimal(picometres) / 1_000_000:f}"
-    return text.rstrip("0").rstrip(".") if "." in text else text
-
-
 def _at(x, y):
-    return f"({_um(x)}, {_um(y)}) um"
+    return f"({um(x)}, {um(y)}) um"
 
 
 def _shapes(layout, cell, layer, datatype):
@@ -61,7 +48,7 @@ def _box(shape):
 def check(path):
     """Every pin of the top cell is a labelled box centred on the placement grid with its edges on the manufacturing grid."""
     layout, top = read_top(path, PinGridError)
-    scale = _picometres_per_unit(layout, path)
+    scale = picometres_per_unit(layout, path, PinGridError)
     problems = []
     names = []
     pins = 0
@@ -101,11 +88,11 @@ def check(path):
             else:
                 names.append(inside[0])
             if x2 % (2 * PLACEMENT_GRID) or y2 % (2 * PLACEMENT_GRID):
-                problems.append(f"{where} is centred off the {_um(PLACEMENT_GRID)} um placement grid")
+                problems.append(f"{where} is centred off the {um(PLACEMENT_GRID)} um placement grid")
             edges = (box.left, box.bottom, box.right, box.top)
             if any(edge * scale % MANUFACTURING_GRID for edge in edges):
-                corners = " ".join(_um(edge * scale) for edge in edges)
-                problems.append(f"{where} has an edge off the {_um(MANUFACTURING_GRID)} um manufacturing grid "
+                corners = " ".join(um(edge * scale) for edge in edges)
+                problems.append(f"{where} has an edge off the {um(MANUFACTURING_GRID)} um manufacturing grid "
                                 f"(box {corners} um)")
 
         for name, point in labels:
@@ -117,7 +104,7 @@ def check(path):
     if problems:
         raise PinGridError("; ".join(problems))
     plural = "" if pins == 1 else "s"
-    return f"{pins} pin{plural} on the {_um(PLACEMENT_GRID)} um grid, each with one label: {' '.join(names)}"
+    return f"{pins} pin{plural} on the {um(PLACEMENT_GRID)} um grid, each with one label: {' '.join(names)}"
 
 
 def main(argv=None):

@@ -1,10 +1,9 @@
 import sys
 from collections import namedtuple
-from decimal import Decimal
 
 import klayout.db as db
 
-from .layout import read_gds, region
+from .layout import picometres_per_unit, read_gds, region, um
 
 METALS = {
     "Metal1": (8, 0),
@@ -33,30 +32,17 @@ class WideMetalError(Exception):
     pass
 
 
-def _picometres_per_unit(layout, path):
-    picometres = layout.dbu * 1e6
-    whole = round(picometres)
-    if whole < 1 or abs(picometres - whole) > 1e-6 * picometres:
-        raise WideMetalError(f"{path} has a database unit of {layout.dbu} um, not a whole number of picometres")
-    return whole
-
-
-def _um(picometres):
-    text = f"{Decimal(picometres) / 1_000_000:f}"
-    return text.rstrip("0").rstrip(".") if "." in text else text
-
-
 def _units(nanometres, scale, path):
     units, rest = divmod(round(nanometres * 1000), scale)
     if rest:
-        raise WideMetalError(f"{path} has a database unit of {_um(scale)} um, "
-                             f"which can't express {_um(nanometres * 1000)} um")
+        raise WideMetalError(f"{path} has a database unit of {um(scale)} um, "
+                             f"which can't express {um(nanometres * 1000)} um")
     return units
 
 
 def _measure(path):
     layout, top = read_gds(path, WideMetalError)
-    scale = _picometres_per_unit(layout, path)
+    scale = picometres_per_unit(layout, path, WideMetalError)
     metals = {name: region(layout, top, layer).merged() for name, layer in METALS.items()}
     if all(metal.is_empty() for metal in metals.values()):
         raise WideMetalError(f"top cell {top.name} has no shapes on {', '.join(METALS)}")
@@ -109,10 +95,10 @@ def check(gds_path):
 def _describe(violation):
     rule = next(rule for rule in RULES if rule.name == violation.rule)
     box = violation.box
-    corners = ", ".join(_um(round(value * 1e6)) for value in (box.left, box.bottom, box.right, box.top))
-    return (f"{violation.layer} {violation.rule}: space {_um(round(violation.space * 1e6))} um, under "
-            f"{_um(rule.space * 1000)} um beside a line wider than {_um(rule.width * 1000)} um "
-            f"over a run of more than {_um(rule.run * 1000)} um, at ({corners}) um")
+    corners = ", ".join(um(round(value * 1e6)) for value in (box.left, box.bottom, box.right, box.top))
+    return (f"{violation.layer} {violation.rule}: space {um(round(violation.space * 1e6))} um, under "
+            f"{um(rule.space * 1000)} um beside a line wider than {um(rule.width * 1000)} um "
+            f"over a run of more than {um(rule.run * 1000)} um, at ({corners}) um")
 
 
 def main(argv=None):

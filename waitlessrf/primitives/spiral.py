@@ -321,9 +321,9 @@ def tap_width(t):
     return min(max(t.width, TAP_WIDTH[0]), TAP_WIDTH[1])
 
 
-def netlist(request):
+def netlist(request, coil=None):
     """The kit's inductor2 or inductor3 device with the values of the project's model."""
-    nodes, model, params = inductor.device(inductor.build(request))
+    nodes, model, params = inductor.device(coil or inductor.build(request))
     subcircuit = Subcircuit(request.name, nodes)
     subcircuit.add("XL", nodes, model, **params)
     return subcircuit
@@ -378,9 +378,10 @@ def build(request, root):
         pins.append(Pin(net, "inout", TOPMETAL2 if layer == "TopMetal2" else TOPMETAL1, pin_inside(end, PIN)))
 
     # the model stands in for an extraction, which Magic can't make of a coil
+    coil_model = inductor.build(request)
     cell_folder = Path(root) / request.name
     cell_folder.mkdir(parents=True, exist_ok=True)
-    (cell_folder / f"{request.name}.extracted.spice").write_text(inductor.extracted(inductor.build(request), request.name))
+    (cell_folder / f"{request.name}.extracted.spice").write_text(inductor.extracted(coil_model, request.name))
 
     folder = Path(root) / "devices" / request.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -396,4 +397,4 @@ def build(request, root):
     for pin in pins:
         script.paint(pin.layer, pin.rect)
         script.pin(pin.net, pin.layer, pin.rect)
-    return Built(request.name, script, [netlist(request)], pins, outline_rect, shared=["sub"])
+    return Built(request.name, script, [netlist(request, coil_model)], pins, outline_rect, shared=["sub"])
