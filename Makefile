@@ -17,7 +17,11 @@ CONFIGS := signoff/primitives.toml signoff/lna.toml
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
+all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/lna_core/lna_core.spice
+
+# lna_core's schematic and the benches' stand-in bias, from the sized parameters
+build/lna_core/lna_core.spice: blocks/lna.toml $(SOURCES)
+	$(PYTHON) -m waitlessrf.blocks.lna netlist
 
 define CELL_RULE
 build/$(1)/$(1).gds: requests/$(1).toml $(SOURCES) $(if $(filter %_pair,$(1)),build/$(1:_pair=)/$(1:_pair=).gds) \

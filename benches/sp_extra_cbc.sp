@@ -1,0 +1,24 @@
+lna_core S-parameters with 10 fF added from base to collector of each stage (design review R3)
+
+.include build/lna_core/lna_core_stand_in.spice
+
+Vdd vdd 0 {vdd}
+Vbias bias 0 {vdd}
+Vprecharge precharge_n 0 {vdd}
+Xdut rfin rfout g1 g2 precharge_n vdd 0 lna_core
+Xbias g1 g2 xdut.c1 xdut.c2 bias 0 lna_core_stand_in
+
+* the coupling that extraction may add across each stage
+Cextra1 xdut.b1 xdut.c1 10f
+Cextra2 xdut.b2 xdut.c2 10f
+
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+* 25 MHz steps put 71 points from 3.1 to 4.85 GHz, both edges among them
+.control
+set num_threads=1
+sp lin 797 0.1G 20G
+wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

@@ -18,6 +18,18 @@ A primitive is asked for by a small TOML request in requests/. The library check
 | abutment | two copies of a primitive side by side, the second mirrored | the copies' pins with a_ and b_, the shared ring once |
 | abutment, ring arrangement | a primitive with a guard_ring cell of its ring kind against its right edge | the primitive's pins |
 
+## LNA core
+
+lna_core is the amplifier without its bias cell: two shunt-feedback npn13G2 stages with PMOS current-source loads, a MIM coupling capacitor, MIM port blocks, an output shunt for stability and a precharge switch that charges the input block at wake-up. The sizing code in waitlessrf/blocks/lna.py writes blocks/lna.toml, from which the schematic netlist is generated out of the primitives' netlists. Until the bias cell exists, the benches drive the load gate lines from an ideal stand-in that the same code writes beside the netlist.
+
+| command | what it does |
+|---|---|
+| `python3 -m waitlessrf.blocks.lna size` | sizes the cascade, writes blocks/lna.toml and prints the predicted figures and supply branches |
+| `python3 -m waitlessrf.blocks.lna predict` | prints the predicted figures of blocks/lna.toml at the locked corners and slow_hot |
+| `python3 -m waitlessrf.blocks.lna single` | sizes the best single stage with the same code and prints its figures |
+| `python3 -m waitlessrf.blocks.lna netlist` | writes build/lna_core/lna_core.spice and the bench stand-in (part of `make`) |
+| `signoff sim signoff/lna_crossings.toml sp noise op t_amp --schematic` | runs the benches at the locked corners, slow_hot and every crossing |
+
 ## Use
 
 The environment needs PDK_ROOT, with the kit in $PDK_ROOT/ihp-sg13g2. The Makefile sets PDK=ihp-sg13g2 itself, because the machine's default kit is another.
@@ -25,13 +37,13 @@ The environment needs PDK_ROOT, with the kit in $PDK_ROOT/ihp-sg13g2. The Makefi
 | command | what it does |
 |---|---|
 | `make` | builds every view of every request into build/CELL/: the Magic Tcl script, GDS, SPICE and CDL netlists and the xschem symbol |
-| `make test` | runs pytest, the kit's KLayout LVS on every primitive except the spirals, the guard-ring, pin-grid and wide-metal checks on every cell, the ring check on the device-free rings, the spiral check on the spirals, and `signoff run` on every configuration, then prints signoff/pending |
+| `make test` | runs pytest, the kit's KLayout LVS on every primitive except the spirals, the guard-ring, pin-grid and wide-metal checks on every cell, the ring check on the device-free rings, the spiral check on the spirals, and `signoff run` on signoff/primitives.toml and signoff/lna.toml, then prints signoff/pending |
 | `python3 -m waitlessrf.models.inductor requests/spiral_rsm.toml` | prints a spiral's Greenhouse and current-sheet inductance, resistance, capacitances, Q and self-resonance |
 
 ## Sign-off
 
-The project needs the installed `signoff` command. Its configurations are signoff/primitives.toml and signoff/lna.toml, which include the specification's locked limits. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, the list of figures not yet met and of parts not yet built.
+The project needs the installed `signoff` command. Its configurations are signoff/primitives.toml and signoff/lna.toml, which include the specification's locked limits, and signoff/lna_crossings.toml, which adds the crossings for runs outside CI. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, the list of figures not yet met and of parts not yet built.
 
 ## Documents
 
-The reference manual is in doc/, with the primitives' results, mismatch and inductor model in doc/primitives.rst and the project's design review in doc/design_review.rst.
+The reference manual is in doc/, with the primitives' results, mismatch and inductor model in doc/primitives.rst, the LNA core's design, sizing and corner results in doc/lna.rst, and the project's design review in doc/design_review.rst.
