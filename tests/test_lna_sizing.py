@@ -2,7 +2,6 @@ import copy
 import math
 import re
 
-import numpy as np
 import pytest
 
 from conftest import ROOT, run_deck

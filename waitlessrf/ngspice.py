@@ -50,3 +50,28 @@ def run(folder, name, text, names, timeout=300):
         except ValueError:
             raise SimulationError(f"{name}: {figure} = {printed[figure]} is not a number") from None
     return figures
+
+
+def run_bench(folder, deck, cells, corner, params=None, timeout=600):
+    """Run a bench deck as signoff composes it: the corner's models and temperature, the cells, the deck with
+    the project's includes made absolute, then vdd and any other parameters. Returns the process result."""
+    root = Path(__file__).resolve().parent.parent
+    folder = fresh_folder(folder)
+    title, rest = Path(deck).read_text().split("\n", 1)
+    rest = re.sub(r"(?m)^\.include\s+(?!/)(\S+)", lambda match: f".include {root / match[1]}", rest)
+    rest = re.sub(r"(?mi)^\.end\s*$", "", rest)
+    lines = [title, corner.libraries(), f".temp {corner.temp}"]
+    lines += [f".include {Path(cell).resolve()}" for cell in cells]
+    lines += [rest, f".param vdd={corner.vdd}"]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines.append(".end")
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    env = kit.tool_env()
+    env["OMP_NUM_THREADS"] = "1"
+    try:
+        return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice did not finish within {timeout} s") from None

@@ -1,4 +1,4 @@
-import math
+import os
 import re
 import tomllib
 from dataclasses import dataclass
@@ -251,7 +251,8 @@ class PmosTable:
 
 
 def _folder():
-    return ROOT / "build" / "blocks" / "kit_tables"
+    """A run folder of this process, so that two sizing runs never share one."""
+    return ROOT / "build" / "blocks" / "kit_tables" / str(os.getpid())
 
 
 @lru_cache(maxsize=None)

@@ -1,5 +1,6 @@
 import argparse
 import importlib
+import io
 import math
 import os
 import sys
@@ -27,13 +28,15 @@ def read_vectors(path, count, complex_values):
     path = Path(path)
     width = 3 if complex_values else 2
     try:
-        data = np.loadtxt(path, ndmin=2)
+        text = path.read_text()
     except OSError as error:
         raise FigureError(f"{path}: can't be read ({error.strerror or error})") from None
+    if not text.strip():
+        raise FigureError(f"{path}: holds no points")
+    try:
+        data = np.loadtxt(io.StringIO(text), ndmin=2)
     except ValueError as error:
         raise FigureError(f"{path}: a line is not numbers ({error})") from None
-    if data.size == 0:
-        raise FigureError(f"{path}: holds no points")
     if data.shape[1] != width * count:
         raise FigureError(f"{path}: {data.shape[1]} columns, not the {width * count} of {count} vectors")
     sweep = data[:, 0]
