@@ -106,3 +106,76 @@ The bias cell
 
 The wake bench
    The bench applies the first edge from the DC off point, then takes en low and high again after each sleep of the sweep, and prints settle_ns for every rising edge.
+
+The two-stage cascade
+---------------------
+
+The plan moved to a cascade of two shunt-feedback stages after a schematic study showed one stage short of the gain row, and a reviewer with no part in it worked the changed sections with short simulations (cases R16 to R19 of the plan's review). The table gives each case, what the project now does and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or the reason for none
+     - test or run
+   * - R16
+     - A -40 dBm wake tone drives the second stage near its class-A limit, and the final gain sits 1.06 to 1.41 dB below the .ac reference, so a clean design fails wake_up.
+     - high
+     - The t_amp bench's tone is -60 dBm, and the project's row t_amp_final_error bounds the final window's gain against the .ac reference within 0.5 dB at every corner in CI. It reads -0.03 to -0.07 dB over every corner and crossing on commit dad027d. The wake bench takes the same tone and row with the bias cell.
+     - The row t_amp_final_error, and the envelope test with a tone that settles 2 dB short of the reference.
+   * - R17
+     - With 15 pF port blocks and a 5.4 pF coupling capacitor, t_amp with ideal gate steps is 42 ns at slow_cold.
+     - medium
+     - The coupling capacitor and the output block are cut to 1.5 and 3 pF, the shunt capacitor grown to 11.3 pF to hold mu at 0.1 GHz, and a precharge switch on the first base, pulsed for 3 ns after en rises, charges the 15 pF input block. t_amp is 5.25 to 15.0 ns over every corner and crossing, and S11 and mu hold their targets with these capacitors everywhere (doc/lna.rst, Results).
+     - The row t_amp at the four corners in CI, and ``signoff sim signoff/lna_crossings.toml sp t_amp --schematic`` at every crossing.
+   * - R18
+     - RF1 doubled can stay inside the -10 dB row of S11, and a mirror fault that re-sizes the whole loop changes nothing.
+     - medium
+     - On this sizing RF1 doubled reads -10.25 dB at slow_hot, inside the locked row. The project's row s11_design bounds the same figure at -11 dB, between the clean -14.04 dB and the faulted figure, both gaps above 3 sigma of mismatch, and the fault entry names it. The mirror fault comes with the bias cell.
+     - The fault entry rf_doubled in signoff/lna.toml, with both figures in doc/lna.rst.
+   * - R19
+     - A continuous wake run over the sleep sweep is 2.3 million points a corner.
+     - medium
+     - The wake bench, with the bias cell, runs each sleep at a free step. The core's t_amp bench runs 60 ns at a 5 ps step, 12,000 points and about 12 s a corner.
+     - The CI step times from report.json on the first lna layout.
+
+Cases from a review of the core as sized
+----------------------------------------
+
+A reviewer with no part in the design received the requirements, the plan and a description of the core as then sized (20 first-stage units, a 48 um precharge switch and a 3 ns pulse), and worked the cases below with decks of its own built from those numbers. The final sizing differs in its counts and values (doc/lna.rst), and the cases still stand for it unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 7 33 22
+
+   * - failing case
+     - severity
+     - fix or the reason for none
+     - test or run
+   * - With the layout parasitics of the architecture's budget table and the extracted primitives of R21 (10 % more at the slow corners), S11 falls to -8.98 dB at slow_hot and -9.51 dB at slow_cold, and S21 to 14.8 dB.
+     - high
+     - Not fixed in the core's schematic sizing, which has no layout to count yet. The sizing must run with the primitives' extracted netlists in place before lna is drawn (R21), and the capacitance on the first base, the first collector and the second base must come down there.
+     - sp and noise with the extracted primitives at every corner and crossing before layout, listed in signoff/pending under unbuilt:layout:lna_core.
+   * - The precharge switch pulls the first base toward vdd, so a long pulse overshoots it by about 0.1 V, saturates the first stage and drives the second base below ground. t_amp stays within 15 ns only for pulses of about 2 to 6.5 ns.
+     - medium
+     - The pulse's range is measured on the final sizing (doc/lna.rst, Wake-up of the core). The bias cell's timer must hold its pulse inside that range at every corner, or precharge to a set level such as a follower of the replica's base.
+     - ``signoff sim signoff/lna_crossings.toml t_amp --schematic --at precharge_ns=...``, and the wake bench with the timer's shortest and longest pulse.
+   * - With precharge_n stuck high, t_amp is 28 ns at slow_cold and wake_up about 63 ns with the bias cell's 35 ns. Stuck low, the core draws 9.27 mA at fast_hot and S21 is -29.6 dB.
+     - medium
+     - None in the core. The benches drive precharge_n as the bias cell will.
+     - Fault entries for both, which must fail wake_up and idd, with the bias cell (unbuilt:fault:precharge_stuck).
+   * - One reference unit a gate line gives a 3 sigma load current spread of 4.3 % for stage 1 and 4.5 % for stage 2 at slow_cold, beyond the whole 4 % budget.
+     - medium
+     - The bias cell's sizing sets each mirror's share of the budget (R13) and gives the references more area.
+     - The 300-sample op runs at tt and slow_cold (unbuilt:study:mismatch_300).
+   * - The kit's 10 % HBT area sigma in a small second stage gives an S21 sigma of 0.20 dB at tt, 0.6 dB at 3 sigma, which no budget counts.
+     - low
+     - The final sizing has five units in stage 2. S21's sigma over 20 samples at tt on commit dad027d is 0.14 dB for the whole core. The S21 margin of 1.7 dB at slow_hot holds it.
+     - The 300-sample sp run at slow_hot with the bias cell.
+   * - The supply count left only 55 uA for the beta multiplier at fast_hot.
+     - low
+     - The sizing counts both the reference copy and the replica feed and three bias branches of 50 uA at tt, 0.22 mA at fast_hot. A second load loop would add 0.17 mA, which the bias cell's sizing must count.
+     - The op bench's branch currents against the sizing, within 5 %, with the bias cell.
