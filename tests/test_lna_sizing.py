@@ -172,3 +172,12 @@ def test_operating_point_against_schematic(tmp_path, lna_netlists, design, corne
         assert measured[f"vc{stage}_v"] == pytest.approx(predicted[f"vc{stage}_v"], abs=0.005)
     assert measured["idd_ma"] == pytest.approx(supply["load1"] + supply["load2"] + supply["replica_feed"], rel=0.02)
     assert measured["replica_v"] == pytest.approx(measured["vc1_v"], abs=0.002)
+
+
+@pytest.mark.parametrize("bench, written", [("op", None), ("sp", "sp.txt"), ("noise", "noise.txt"), ("t_amp", "t_amp.txt")])
+def test_bench_without_core_fails(tmp_path, corners, bench, written):
+    result, measured = run_deck(tmp_path, ROOT / "benches" / f"{bench}.sp", [], corners["tt"])
+    assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
+    assert not measured
+    if written:
+        assert not (tmp_path / written).exists()
