@@ -8,7 +8,8 @@ Vprecharge precharge_n 0 {vdd}
 Xdut rfin rfout g1 g2 precharge_n vdd 0 lna_core
 Xbias g1 g2 xdut.c1 xdut.c2 bias 0 lna_core_stand_in
 
-* Both terminations are noiseless because ngspice would take the source's noise at the circuit temperature.
+* Both terminations are noiseless, because ngspice would take the source's noise at the circuit temperature
+* and count the load's noise as the amplifier's.
 * The post script adds the source's noise at 290 K to the input-referred density instead.
 Vsource source 0 dc 0 ac 1
 Rsource source rfin 50 noisy=0

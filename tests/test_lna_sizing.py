@@ -67,16 +67,22 @@ def test_npn_resistances_by_hand(corners):
     assert emitter == pytest.approx(7.13 * 4 * 1.27 * (233.15 / 300.15) ** -0.42, rel=1e-6)
 
 
-def test_broken_model_file_fails(tmp_path, monkeypatch, corners):
-    (tmp_path / "cornerRES.lib").write_text(".LIB res_typ\n.param rsh_rppd = garbled\n.ENDL res_typ\n")
-    (tmp_path / "resistors_mod.lib").write_text("")
+@pytest.mark.parametrize("broken", ["garbled sheet", "no rppd card"])
+def test_broken_model_file_fails(tmp_path, monkeypatch, corners, broken):
+    kit = kit_models.models_folder()
+    (tmp_path / "cornerRES.lib").write_text((kit / "cornerRES.lib").read_text())
+    (tmp_path / "resistors_mod.lib").write_text((kit / "resistors_mod.lib").read_text())
+    if broken == "garbled sheet":
+        (tmp_path / "cornerRES.lib").write_text(".LIB res_typ\n.param rsh_rppd = garbled\n.ENDL res_typ\n")
+    else:
+        (tmp_path / "resistors_mod.lib").write_text("* no cards\n")
     monkeypatch.setattr(kit_models, "models_folder", lambda: tmp_path)
-    kit_models.rppd_card.cache_clear()
+    kit_models._card.cache_clear()
     try:
-        with pytest.raises(kit_models.KitModelError):
+        with pytest.raises(kit_models.KitModelError, match="rsh_rppd" if broken == "garbled sheet" else "no rppd"):
             kit_models.rppd_ohms(corners["tt"], 1.0, 8.0)
     finally:
-        kit_models.rppd_card.cache_clear()
+        kit_models._card.cache_clear()
 
 
 def test_missing_corner_config_fails(tmp_path):

@@ -96,12 +96,15 @@ def _model_value(text, name, where):
 
 
 @lru_cache(maxsize=None)
-def npn_card():
-    text = _text("sg13g2_hbt_mod.lib")
-    match = re.search(r"(?ims)^\.subckt npn13G2 c b e bn\s*$(.*?)^\.ends npn13G2", text)
+def _card(library, name, ports):
+    match = re.search(rf"(?ims)^\.subckt {name} {ports}\s*$(.*?)^\.ends {name}", _text(library))
     if not match:
-        raise KitModelError("sg13g2_hbt_mod.lib: no npn13G2 subcircuit")
+        raise KitModelError(f"{library}: no {name} subcircuit")
     return match[1]
+
+
+def npn_card():
+    return _card("sg13g2_hbt_mod.lib", "npn13G2", "c b e bn")
 
 
 def _leading(expression, where):
@@ -156,13 +159,8 @@ def npn_substrate(emitters=1):
     return float(ohms[1]) + float(ohms[2]) * emitters, float(farads[1]) - float(farads[2]) * emitters
 
 
-@lru_cache(maxsize=None)
 def rppd_card():
-    text = _text("resistors_mod.lib")
-    match = re.search(r"(?ims)^\.subckt rppd 1 2 bn\s*$(.*?)^\.ends rppd", text)
-    if not match:
-        raise KitModelError("resistors_mod.lib: no rppd subcircuit")
-    return match[1]
+    return _card("resistors_mod.lib", "rppd", "1 2 bn")
 
 
 def rppd_ohms(corner, w_um, l_um, temp=None):
