@@ -178,4 +178,4 @@ A reviewer with no part in the design received the requirements, the plan and a 
    * - The supply count left only 55 uA for the beta multiplier at fast_hot.
      - low
      - The sizing counts both the reference copy and the replica feed and three bias branches of 50 uA at tt, 0.22 mA at fast_hot. A second load loop would add 0.17 mA, which the bias cell's sizing must count.
-     - The op bench's branch currents against the sizing, within 5 %, with the bias cell.
+     - The branch currents of benches/op_branches.sp against the sizing, within 5 %, with the bias cell.

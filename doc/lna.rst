@@ -81,7 +81,7 @@ Each feedback resistor carries the base current from its collector, so each stag
      - kit sg13_lv_pmos
      - 4 fingers of 10 um, L 0.2 um, from vdd to the first base
 
-The load currents are PTAT over the rppd reference that the bias cell will use, so the stages' gm stays nearly constant over temperature. Relative to tt they are 0.713 at slow_cold, 1.185 at slow_hot and 1.445 at fast_hot. The replica unit carries the first load's unit current at the array's current density through M times RF1, so its collector sits at the first collector's voltage, which the op bench shows within 0.2 mV at every corner. The bias cell will hold the first load's reference at that voltage.
+The load currents are PTAT over the rppd reference that the bias cell will use, so the stages' gm stays nearly constant over temperature. Relative to tt they are 0.713 at slow_cold, 1.185 at slow_hot and 1.445 at fast_hot. The replica unit carries the first load's unit current at the array's current density through M times RF1, so its collector sits at the first collector's voltage, which the branch bench shows within 0.2 mV at every corner. The bias cell will hold the first load's reference at that voltage.
 
 The benches drive the gate lines from lna_core_stand_in, which the sizing code writes beside the netlist. It makes the PTAT current from an ideal voltage over a kit rppd of the reference's geometry, scales it ideally, and sinks it from a reference PMOS unit of each load whose drain an ideal level shift holds at that stage's collector. An RC of one second filters the gate lines, so the stand-in adds nothing at RF. It is a bench part, and the bias cell replaces it.
 
@@ -101,7 +101,7 @@ Each stage's operating point follows from its current, the unit table and the fe
 
 The search moves the unit counts, the currents, RF1, RF2, the shunt resistor and the load length. It raises the least of five margins over every corner and crossing, each scaled by the step that the sizing counts as alike: S21 over 16 dB in 1.5 dB, S11 under -12 dB in 3 dB, NF under 3.2 dB in 0.5 dB, mu over 1.1 in 0.15 and the supply with 4 % of mismatch under 5.4 mA in 0.3 mA. So the gain that the cascade has to spare goes into margin everywhere else, and slow_hot, where the gain is least, holds the S21 margin as the plan's sizing corner. The supply counts both loads, the load's reference copy and the replica feed (design review R12), and three bias cell branches of 50 uA at tt that scale with the loads. The search is a deterministic coordinate search, so the same code writes the same file, and a test holds blocks/lna.toml equal to the generator's output.
 
-On commit dad027d the sizing predicts the figures below (``python3 -m waitlessrf.blocks.lna predict``), beside the schematic's from the run under Results. A test holds S21, S11 and NF within 0.5 dB at slow_cold and slow_hot, and the op bench's stage currents within 1 % and collector voltages within 5 mV.
+On commit dad027d the sizing predicts the figures below (``python3 -m waitlessrf.blocks.lna predict``), beside the schematic's from the run under Results. A test holds S21, S11 and NF within 0.5 dB at slow_cold and slow_hot, and the branch bench's stage currents within 1 % and collector voltages within 5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +415,10 @@ Each bench is a plain ngspice deck in benches/, fed from {vdd}, with the stand-i
      - nf_max_db. A test reads a matched 3 dB pad at 2.55, 3.01 and 3.75 dB at -40, 17 and 125 C, where ngspice's own ``.sp`` noise figure reads 3.00 dB at 125 C.
    * - op
      - operating point with the loads on
-     - idd_ma, stage1_ma, stage2_ma, feed_ua, the collector, base and replica voltages, each load's headroom and its margin over vdss
+     - idd_ma from the supply source only, so that it runs on an extracted netlist too
+   * - op_branches
+     - the same operating point, in signoff/lna_crossings.toml only, run with --schematic
+     - idd_ma, stage1_ma, stage2_ma, feed_ua, the collector, base and replica voltages, each load's headroom and its margin over vdss, all read from device probes and inner nets
    * - t_amp
      - ``.ac`` at 4 GHz and a 60 ns transient at a 5 ps step, gate steps and the precharge pulse at 1 ns
      - t_amp_ns, final_error_db

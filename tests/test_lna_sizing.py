@@ -167,12 +167,16 @@ def test_prediction_against_schematic(tmp_path, lna_netlists, design, corners, n
 
 @pytest.mark.parametrize("name", ["slow_cold", "fast_hot"])
 def test_operating_point_against_schematic(tmp_path, lna_netlists, design, corners, name):
-    """Stage currents, collector voltages and the supply of the loads and the replica feed against the op bench."""
+    """Stage currents, collector voltages and the supply of the loads and the replica feed against the branch
+    bench, whose supply the row bench op reads alike."""
     corner = corners[name]
     predicted = lna.predict(design, corner)
     supply = lna.supply_ma(design, corner)
-    result, measured = run_deck(tmp_path, ROOT / "benches" / "op.sp", [lna_netlists], corner)
+    result, measured = run_deck(tmp_path / "branches", ROOT / "benches" / "op_branches.sp", [lna_netlists], corner)
     assert result.returncode == 0, result.stdout[-2000:]
+    result, row = run_deck(tmp_path / "row", ROOT / "benches" / "op.sp", [lna_netlists], corner)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert row == {"idd_ma": pytest.approx(measured["idd_ma"], rel=1e-9)}
     for stage in (1, 2):
         assert measured[f"stage{stage}_ma"] == pytest.approx(predicted[f"stage{stage}_ma"], rel=0.01)
         assert measured[f"vc{stage}_v"] == pytest.approx(predicted[f"vc{stage}_v"], abs=0.005)
@@ -180,7 +184,7 @@ def test_operating_point_against_schematic(tmp_path, lna_netlists, design, corne
     assert measured["replica_v"] == pytest.approx(measured["vc1_v"], abs=0.002)
 
 
-@pytest.mark.parametrize("bench, written", [("op", None), ("sp", "sp.txt"), ("noise", "noise.txt"), ("t_amp", "t_amp.txt")])
+@pytest.mark.parametrize("bench, written", [("op", None), ("op_branches", None), ("sp", "sp.txt"), ("noise", "noise.txt"), ("t_amp", "t_amp.txt")])
 def test_bench_without_core_fails(tmp_path, corners, bench, written):
     result, measured = run_deck(tmp_path, ROOT / "benches" / f"{bench}.sp", [], corners["tt"])
     assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from waitlessrf import ngspice
@@ -50,3 +52,12 @@ def test_missing_ngspice_fails(folder, monkeypatch):
     monkeypatch.setenv("PATH", str(folder))
     with pytest.raises(ngspice.SimulationError, match="not installed"):
         ngspice.run(folder, "divider", DIVIDER, ["v_mid"])
+
+
+def test_aborted_bench_fails(tmp_path):
+    from waitlessrf.blocks import kit_models
+
+    corner = kit_models.corners("signoff/lna.limits.toml")["tt"]
+    deck = Path(__file__).parent / "cases" / "benches" / "aborted_transient.sp"
+    with pytest.raises(ngspice.SimulationError, match="aborted"):
+        ngspice.run_bench(tmp_path / "run", deck, [], corner)

@@ -54,7 +54,10 @@ def run(folder, name, text, names, timeout=300):
 
 def run_bench(folder, deck, cells, corner, params=None, timeout=600):
     """Run a bench deck as signoff composes it: the corner's models and temperature, the cells, the deck with
-    the project's includes made absolute, then vdd and any other parameters. Returns the process result."""
+    the project's includes made absolute, then vdd and any other parameters. Returns the process result.
+
+    An analysis that ngspice aborts raises, as signoff voids such a run: wrdata still writes what there is, and
+    linearize pads it, so a reader would take the rest for a figure."""
     root = Path(__file__).resolve().parent.parent
     folder = fresh_folder(folder)
     title, rest = Path(deck).read_text().split("\n", 1)
@@ -69,9 +72,12 @@ def run_bench(folder, deck, cells, corner, params=None, timeout=600):
     env = kit.tool_env()
     env["OMP_NUM_THREADS"] = "1"
     try:
-        return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=timeout)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck}: ngspice did not finish within {timeout} s") from None
+    if "simulation(s) aborted" in result.stdout + result.stderr:
+        raise SimulationError(f"{folder / 'run.sp'}: ngspice aborted an analysis")
+    return result

@@ -2,10 +2,8 @@ import math
 
 import numpy as np
 
-from .kit_models import BOLTZMANN, CHARGE
-
-REFERENCE_KELVIN = 290.0
-Z0 = 50.0
+from ..figures import BOLTZMANN, REFERENCE_KELVIN, Z0
+from .kit_models import CHARGE
 
 
 class Network:

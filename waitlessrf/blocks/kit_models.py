@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import ngspice
+from ..figures import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parents[2]
 KELVIN = 273.15
-BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 # the kit's model libraries take their corners as these sections
@@ -41,6 +41,7 @@ class Corner:
         return "\n".join(f".lib {SECTIONS[key][0]} {SECTIONS[key][1].format(getattr(self, key))}" for key in SECTIONS)
 
 
+@lru_cache(maxsize=None)
 def corners(*paths):
     """The [[corner]] entries of signoff configurations, in order, each name once."""
     found = {}

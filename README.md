@@ -28,7 +28,7 @@ lna_core is the amplifier without its bias cell: two shunt-feedback npn13G2 stag
 | `python3 -m waitlessrf.blocks.lna predict` | prints the predicted figures of blocks/lna.toml at the locked corners and slow_hot |
 | `python3 -m waitlessrf.blocks.lna single` | sizes the best single stage with the same code and prints its figures |
 | `python3 -m waitlessrf.blocks.lna netlist` | writes build/lna_core/lna_core.spice and the bench stand-in (part of `make`) |
-| `signoff sim signoff/lna_crossings.toml sp noise op t_amp --schematic` | runs the benches at the locked corners, slow_hot and every crossing |
+| `signoff sim signoff/lna_crossings.toml sp noise op_branches t_amp --schematic` | runs the benches at the locked corners, slow_hot and every crossing |
 
 ## Use
 
