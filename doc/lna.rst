@@ -159,7 +159,7 @@ The single stage meets no row but NF. Its S21 equals the 12.15 dB of the plan's 
 Results
 -------
 
-The figures come from ``signoff sim signoff/lna_crossings.toml sp noise op t_amp sp_extra_cbc --schematic`` on commit dad027d, at the three locked corners, slow_hot and every crossing. Saturation is the load's source-drain voltage less the kit's vdss, for the first and the second load.
+The figures come from ``signoff sim signoff/lna_crossings.toml sp noise op_branches t_amp sp_extra_cbc --schematic`` on commit fccf791, at the three locked corners, slow_hot and every crossing. Saturation is the load's source-drain voltage less the kit's vdss, for the first and the second load.
 
 .. list-table::
    :header-rows: 1
