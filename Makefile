@@ -17,10 +17,11 @@ CONFIGS := signoff/primitives.toml signoff/lna.toml
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/lna_core/lna_core.spice
+all: $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) build/lna/lna.spice
 
-# lna_core's schematic and the benches' stand-in bias, from the sized parameters
-build/lna_core/lna_core.spice: blocks/lna.toml $(SOURCES)
+# the schematics of lna, lna_core and lna_bias, the core benches' stand-in bias and the wake bench's
+# schedule, from the sized parameters
+build/lna/lna.spice: blocks/lna.toml $(SOURCES)
 	$(PYTHON) -m waitlessrf.blocks.lna netlist
 
 define CELL_RULE

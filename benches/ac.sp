@@ -1,12 +1,8 @@
-lna_core S21 and S11 from node voltages, ideal 50 ohm source and load
-
-.include build/lna_core/lna_core_stand_in.spice
+lna S21 and S11 from node voltages, ideal 50 ohm source and load
 
 Vdd vdd 0 {vdd}
-Vbias bias 0 {vdd}
-Vprecharge precharge_n 0 {vdd}
-Xdut rfin rfout g1 g2 precharge_n vdd 0 lna_core
-Xbias g1 g2 xdut.c1 xdut.c2 bias 0 lna_core_stand_in
+Ven en 0 {vdd}
+Xdut rfin rfout en vdd 0 lna
 
 Vsource source 0 dc 0 ac 1
 Rsource source rfin 50

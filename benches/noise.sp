@@ -1,12 +1,8 @@
-lna_core noise figure from 3.1 to 4.85 GHz, noiseless 50 ohm source and load
-
-.include build/lna_core/lna_core_stand_in.spice
+lna noise figure from 3.1 to 4.85 GHz, noiseless 50 ohm source and load
 
 Vdd vdd 0 {vdd}
-Vbias bias 0 {vdd}
-Vprecharge precharge_n 0 {vdd}
-Xdut rfin rfout g1 g2 precharge_n vdd 0 lna_core
-Xbias g1 g2 xdut.c1 xdut.c2 bias 0 lna_core_stand_in
+Ven en 0 {vdd}
+Xdut rfin rfout en vdd 0 lna
 
 * Both terminations are noiseless, because ngspice would take the source's noise at the circuit temperature
 * and count the load's noise as the amplifier's.

@@ -1,12 +1,8 @@
-lna_core supply current with the loads on
-
-.include build/lna_core/lna_core_stand_in.spice
+lna supply current with en high
 
 Vdd vdd 0 {vdd}
-Vbias bias 0 {vdd}
-Vprecharge precharge_n 0 {vdd}
-Xdut rfin rfout g1 g2 precharge_n vdd 0 lna_core
-Xbias g1 g2 xdut.c1 xdut.c2 bias 0 lna_core_stand_in
+Ven en 0 {vdd}
+Xdut rfin rfout en vdd 0 lna
 Rsource rfin 0 50
 Rload rfout 0 50
 

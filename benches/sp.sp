@@ -1,12 +1,8 @@
-lna_core S-parameters from 0.1 to 20 GHz with 50 ohm ports
-
-.include build/lna_core/lna_core_stand_in.spice
+lna S-parameters from 0.1 to 20 GHz with 50 ohm ports
 
 Vdd vdd 0 {vdd}
-Vbias bias 0 {vdd}
-Vprecharge precharge_n 0 {vdd}
-Xdut rfin rfout g1 g2 precharge_n vdd 0 lna_core
-Xbias g1 g2 xdut.c1 xdut.c2 bias 0 lna_core_stand_in
+Ven en 0 {vdd}
+Xdut rfin rfout en vdd 0 lna
 
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50

@@ -1,16 +1,12 @@
-lna_core S-parameters with 10 fF added from base to collector of each stage (design review R3)
-
-.include build/lna_core/lna_core_stand_in.spice
+lna S-parameters with 10 fF added from base to collector of each stage (design review R3)
 
 Vdd vdd 0 {vdd}
-Vbias bias 0 {vdd}
-Vprecharge precharge_n 0 {vdd}
-Xdut rfin rfout g1 g2 precharge_n vdd 0 lna_core
-Xbias g1 g2 xdut.c1 xdut.c2 bias 0 lna_core_stand_in
+Ven en 0 {vdd}
+Xdut rfin rfout en vdd 0 lna
 
 * the coupling that extraction may add across each stage
-Cextra1 xdut.b1 xdut.c1 10f
-Cextra2 xdut.b2 xdut.c2 10f
+Cextra1 xdut.xcore.b1 xdut.xcore.c1 10f
+Cextra2 xdut.xcore.b2 xdut.xcore.c2 10f
 
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50

@@ -18,8 +18,14 @@ def run_deck(folder, deck, cells, corner, params=None):
 
 @pytest.fixture(scope="session")
 def lna_netlists():
-    """The lna_core netlist and the bench stand-in, written from blocks/lna.toml into build/lna_core."""
+    """The cell netlists of lna, lna_core and lna_bias, written from blocks/lna.toml into build/, with the core
+    benches' stand-in and the wake bench's schedule beside them."""
     from waitlessrf.blocks import lna
 
-    folder = lna.write_netlists(lna.load())
-    return folder / "lna_core.spice"
+    build = lna.write_netlists(lna.load())
+    return [build / "lna_core" / "lna_core.spice", build / "lna_bias" / "lna_bias.spice", build / "lna" / "lna.spice"]
+
+
+@pytest.fixture(scope="session")
+def core_netlist(lna_netlists):
+    return lna_netlists[0]

@@ -194,10 +194,10 @@ def test_command(tmp_path):
 
 
 @pytest.mark.parametrize("corner", ["slow_cold", "fast_hot"])
-def test_bench(tmp_path, lna_netlists, corner):
+def test_bench(tmp_path, core_netlist, corner):
     """The run starts with the amplifier off and ends at the gain of the ac analysis."""
     corner = corners("signoff/lna.limits.toml", "signoff/lna.toml")[corner]
-    result, _ = run_deck(tmp_path, ROOT / "benches" / "t_amp.sp", [lna_netlists], corner)
+    result, _ = run_deck(tmp_path, ROOT / "benches" / "t_amp.sp", [core_netlist], corner)
     assert result.returncode == 0, result.stdout + result.stderr
 
     time, (voltage,) = read_vectors(tmp_path / "t_amp.txt", 1, False)

@@ -54,8 +54,6 @@ def write_spectrum(folder, figures_db, frequencies=None):
     return folder / "noise.txt"
 
 
-# the bench includes the stand-in bias, which lna_netlists writes
-@pytest.mark.usefixtures("lna_netlists")
 @pytest.mark.parametrize("celsius, nf_db", [(-40, 2.55), (17, 3.01), (125, 3.75)])
 def test_pad_noise_figure(tmp_path, celsius, nf_db):
     result, _ = run_deck(tmp_path, ROOT / "benches" / "noise.sp", [PAD], corner(celsius))
@@ -68,7 +66,6 @@ def test_pad_noise_figure(tmp_path, celsius, nf_db):
 
 # ngspice's .sp takes the port's noise at the circuit temperature, so its NF of a matched pad is the loss at any
 # temperature. The 1 after the sweep is its donoise flag.
-@pytest.mark.usefixtures("lna_netlists")
 def test_sp_noise_figure_takes_source_at_circuit_temperature(tmp_path):
     text = (ROOT / "benches" / "sp.sp").read_text()
     sweep = re.search(r"(?m)^sp lin .*$", text)[0]

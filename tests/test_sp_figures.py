@@ -331,7 +331,7 @@ def test_36_band_points(tmp_path, bench):
 def test_sp_against_ac(tmp_path, lna_netlists, corner):
     corner = corners("signoff/lna.limits.toml", "signoff/lna.toml")[corner]
     for bench in ("sp", "ac"):
-        result, _ = run_deck(tmp_path / bench, ROOT / "benches" / f"{bench}.sp", [lna_netlists], corner)
+        result, _ = run_deck(tmp_path / bench, ROOT / "benches" / f"{bench}.sp", lna_netlists, corner)
         assert result.returncode == 0, result.stdout + result.stderr
 
     sweep, (s11, s21, _, _) = read_vectors(tmp_path / "sp" / "sp.txt", 4, True)

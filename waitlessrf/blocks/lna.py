@@ -7,12 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import figures, kit, ngspice
 from ..primitives import cap_array, hbt_array, mos_mirror, res_array
 from ..request import CHECKERS, Request, RequestError
-from ..figures import BAND_HZ, BAND_POINTS, STABILITY_HZ
+from ..figures import BAND_HZ, BAND_POINTS, STABILITY_HZ, wake
 from ..spice import Instance, Subcircuit
-from . import cascade
+from . import cascade, kit_models, lna_bias
 from .kit_models import (ROOT, KitModelError, cmim_farads, corners, hbt_table, npn_overlaps, npn_resistances, npn_substrate,
                          pmos_table, rppd_ohms)
 
@@ -21,7 +21,7 @@ MODULE = "python3 -m waitlessrf.blocks.lna"
 GENERATOR = f"{MODULE} size"
 CONFIGS = ("signoff/lna.limits.toml", "signoff/lna.toml")
 CROSSINGS = "signoff/lna_crossings.toml"
-PORTS = ["rfin", "rfout", "g1", "g2", "precharge_n", "vdd", "vss"]
+PORTS = lna_bias.CORE_PORTS
 
 TYPICAL_KELVIN = 300.15
 
@@ -34,10 +34,6 @@ TARGET_MU = 1.1
 MISMATCH_SHARE = 0.04
 
 SUPPLY_CORNER = "fast_hot"
-
-# branches of the bias cell that are not sized yet, counted at tt and scaled like the loads:
-# the beta multiplier's two branches and the level shift's follower
-BIAS_BRANCHES_MA = (0.05, 0.05, 0.05)
 
 # the feedback and replica resistors are rppd segments of this width, the feedback in two parallel halves
 RESISTOR_W_UM = 1.0
@@ -62,10 +58,6 @@ SHUNT_CAPACITOR = {"w": "25u", "l": "25u", "rows": 4, "columns": 3}
 # passives, where it overshoots (doc/lna.rst, Wake-up of the core). At L = 0.2 um it leaks 0.13 uA in
 # sleep at fast_hot, where 0.13 um would leak three times as much.
 PRECHARGE = {"w": "10u", "l": "0.2u", "fingers": 4, "pulse_ns": 3.0}
-
-# the intended PTAT reference until the bias cell is sized: 50 uA at tt over five rppd segments
-REFERENCE_MA = 0.05
-RREF = {"w": "1u", "l": "18u", "segments": 5}
 
 WHOLE = ("units1", "units2", "load_fingers")
 
@@ -150,10 +142,13 @@ class Design:
         return self[f"stage{stage}"]["current_ma"] * 1e-3 * self.current_scale(corner)
 
     def current_scale(self, corner):
-        reference = self["bias"]["rref"]
-        typical = self.corners["tt"]
-        return (corner.kelvin / TYPICAL_KELVIN) * (
-            rppd_ohms(typical, _um(reference["w"]), _um(reference["l"]), 27.0) / rppd_ohms(corner, _um(reference["w"]), _um(reference["l"])))
+        """The bias cell's current at the corner against tt, from the simulated beta multiplier."""
+        return lna_bias.reference_scale(corner)
+
+    def unit_current(self, corner=None):
+        """One load unit's current in A, at tt or at a corner."""
+        scale = 1.0 if corner is None else self.current_scale(corner)
+        return self["stage1"]["current_ma"] * 1e-3 / self.load_units(1) * scale
 
     def resistance(self, part, corner):
         request = self.parts()[part]
@@ -185,24 +180,34 @@ def core_netlist(design):
         "output": cap_array.netlist(parts["output"]), "shunt_c": cap_array.netlist(parts["shunt_c"]),
     }
     core = Subcircuit("lna_core", PORTS)
-    core.comments.append("two shunt-feedback npn13G2 stages with PMOS loads; the load gate lines g1 and g2 come from the bias cell")
+    core.comments.append("two shunt-feedback npn13G2 stages with PMOS loads, and the loop that sets the loads' gate line")
 
     instances = [
         ("q1", ["c1", "b1", "cr", "br", "vss", "vss"]),
         ("rf1", ["c1", "b1", "vss"]),
         ("replica", ["cr", "br", "vss"]),
-        ("load1", ["cr", "c1", "g1", "vdd", "vdd"]),
+        ("load1", ["cr", "c1", "gate", "vdd", "vdd"]),
         ("input", ["b1", "rfin", "vss"]),
         ("coupling", ["b2", "c1", "vss"]),
         ("q2", ["c2", "b2", "c2", "b2", "vss", "vss"]),
         ("rf2", ["c2", "b2", "vss"]),
-        ("load2", ["c2", "c2", "g2", "vdd", "vdd"]),
+        ("load2", ["c2", "c2", "gate", "vdd", "vdd"]),
         ("output", ["c2", "rfout", "vss"]),
         ("shunt_r", ["rfout", "shunt", "vss"]),
         ("shunt_c", ["shunt", "vss", "vss"]),
     ]
     for part, nodes in instances:
         core.instances.append(Instance(f"X{part}", nodes, subcircuits[part].name))
+    # load loop: the bias cell sinks the reference current from the line, and the cascode holds the
+    # reference's drain at the replica's collector through the shift device
+    loop = design["loop"]
+    load = design["stage1"]["load"]
+    unit = {"w": _size(_um(load["w"]) * load["fingers"]), "l": load["l"], "ng": load["fingers"]}
+    for index in range(loop["reference_units"]):
+        core.instances.append(Instance(f"XMreference{index + 1}", ["x", "line", "vdd", "vdd"], "sg13_lv_pmos", dict(unit)))
+    for name, nodes in (("cascode", ["line", "shift", "x", "vdd"]), ("shift", ["shift", "shift", "cr", "vdd"])):
+        fields = loop[name]
+        core.instances.append(Instance(f"XM{name}", nodes, "sg13_lv_pmos", {"w": fields["w"], "l": fields["l"], "ng": fields["fingers"]}))
     precharge = design["precharge"]
     core.instances.append(Instance("Xprecharge", ["b1", "precharge_n", "vdd", "vdd"], "sg13_lv_pmos",
                                    {"w": _size(_um(precharge["w"]) * precharge["fingers"]), "l": precharge["l"], "ng": precharge["fingers"]}))
@@ -211,49 +216,72 @@ def core_netlist(design):
 
 
 def stand_in(design):
-    """The bench's stand-in for the bias cell: PTAT current over an rppd reference, mirrored into a reference
-    unit of each load whose drain an ideal level shift holds at that stage's collector."""
+    """The bench's stand-in for the bias cell: an ideal reference current over an rppd reference, sunk from
+    the core's line and shift nodes as the bias cell's mirrors sink it, and the line filtered onto the
+    gate output. The reference follows reference_scale where a run sets it, and is PTAT otherwise."""
     bias = design["bias"]
     rref = bias["rref"]
     typical = design.corners["tt"]
     ohms = rppd_ohms(typical, _um(rref["w"]), _um(rref["l"]), 27.0) * rref["segments"]
     reference_ma = bias["reference_ma"]
+    loop = design["loop"]
+    sink = loop["sink_units"]
+    shift = _um(loop["shift_sink"]["w"]) / _um(loop["sink"]["w"])
     lines = [
         f"* lna_core_stand_in: generated by {MODULE} from blocks/lna.toml",
-        "* It drives the load gate lines until the bias cell exists. Its ideal sources are bench parts.",
+        "* It drives the core's load loop in benches of lna_core alone. Its ideal sources are bench parts.",
         f".param precharge_ns={design['precharge']['pulse_ns']}",
+        ".param reference_scale=0",
         f".csparam load1_units={design.load_units(1)}",
         f".csparam load2_units={design.load_units(2)}",
-        ".subckt lna_core_stand_in g1 g2 c1 c2 vdd vss",
-        f"Bptat ptat vss V = {reference_ma * 1e-3 * ohms:.6g} * (temper + 273.15) / {TYPICAL_KELVIN}",
+        ".subckt lna_core_stand_in held line shift vdd vss",
+        f"Bptat ptat vss V = reference_scale > 0 ? 0 : {reference_ma * 1e-3 * ohms:.6g} * (temper + 273.15) / {TYPICAL_KELVIN}",
+        f"Bscaled vss sense I = {reference_ma * 1e-3:.6g} * reference_scale",
     ]
     nodes = ["ptat"] + [f"r{index}" for index in range(1, rref["segments"])] + ["sense"]
     for index in range(rref["segments"]):
         lines.append(f"Xrref{index + 1} {nodes[index]} {nodes[index + 1]} vss rppd w={rref['w']} l={rref['l']} b=0")
-    lines.append("Vsense sense vss 0")
-    for stage in (1, 2):
-        load = design[f"stage{stage}"]["load"]
-        gain = design[f"stage{stage}"]["current_ma"] / design.load_units(stage) / reference_ma
-        width = _size(_um(load["w"]) * load["fingers"])
-        lines += [
-            f"XMref{stage} x{stage} line{stage} vdd vdd sg13_lv_pmos w={width} l={load['l']} ng={load['fingers']}",
-            f"Eshift{stage} x{stage} line{stage} c{stage} line{stage} 1",
-            f"Fsink{stage} line{stage} vss Vsense {gain:.6g}",
-            f"Dhigh{stage} line{stage} vdd clamp",
-            f"Dlow{stage} vss line{stage} clamp",
-            f"Rfilter{stage} line{stage} g{stage} 1meg",
-            f"Cfilter{stage} g{stage} vdd 1u",
-        ]
-    lines += [".model clamp d is=1e-15", ".ends lna_core_stand_in", ""]
+    lines += [
+        "Vsense sense vss 0",
+        f"Fsink line vss Vsense {sink}",
+        f"Fshift shift vss Vsense {shift:.6g}",
+        "Dhigh line vdd clamp",
+        "Dlow vss line clamp",
+        "Rfilter line held 1meg",
+        "Cfilter held vdd 1u",
+        ".model clamp d is=1e-15",
+        ".ends lna_core_stand_in",
+        "",
+    ]
     return "\n".join(lines)
 
 
-def write_netlists(design, folder=ROOT / "build" / "lna_core"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lna_core.spice").write_text(core_netlist(design))
-    (folder / "lna_core_stand_in.spice").write_text(stand_in(design))
-    return folder
+def counts_text(design):
+    """The unit counts that the diagnostic benches loop over."""
+    loop = design["loop"]
+    counts = {"load1_units": design.load_units(1), "load2_units": design.load_units(2), "reference_units": loop["reference_units"],
+              "sink_units": loop["sink_units"], "ratio": design["bias"]["ratio"]}
+    lines = [f"* unit counts of lna for the diagnostic benches: generated by {MODULE} from blocks/lna.toml"]
+    lines += [f".csparam {name}={value}" for name, value in counts.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_netlists(design, build=ROOT / "build"):
+    """lna_core and its bench stand-in, lna_bias and the top cell lna, each in its cell's folder."""
+    build = Path(build)
+    texts = {
+        "lna_core/lna_core.spice": core_netlist(design),
+        "lna_core/lna_core_stand_in.spice": stand_in(design),
+        "lna_bias/lna_bias.spice": f"* lna_bias: generated by {MODULE} from blocks/lna.toml\n" + lna_bias.bias_cell(design.data).text(),
+        "lna/lna.spice": f"* lna: generated by {MODULE} from blocks/lna.toml\n" + lna_bias.top_cell().text(),
+        "lna/lna_counts.spice": counts_text(design),
+        "lna/wake_schedule.spice": wake.schedule_text(),
+    }
+    for name, text in texts.items():
+        path = build / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return build
 
 
 @dataclass
@@ -368,12 +396,14 @@ def predict(design, corner, extra_feedback_farads=0.0):
 
 def supply_ma(design, corner):
     """Every branch that the lna draws from vdd with en high, at a corner (design review R12)."""
-    scale = design.current_scale(corner)
+    unit = design.unit_current(corner) * 1e3
+    reference = unit / lna_bias.UNIT_TO_REFERENCE
     branches = {f"load{stage}": design.current(stage, corner) * 1e3 for stage in stage_numbers(design)}
-    branches["reference_copy"] = design.current(1, corner) * 1e3 / design.load_units(1)
-    branches["replica_feed"] = branches["reference_copy"]
-    for index, current in enumerate(BIAS_BRANCHES_MA, 1):
-        branches[f"bias{index}"] = current * scale
+    branches["reference_copy"] = unit * lna_bias.REFERENCE_UNITS
+    branches["replica_feed"] = unit
+    branches["beta_multiplier"] = 2 * reference
+    branches["output_mirror"] = reference
+    branches["shift_sink"] = reference * _um(lna_bias.SHIFT_SINK["w"]) / _um(lna_bias.SINK_UNIT["w"])
     total = sum(branches.values())
     branches["total"] = total
     branches["with_mismatch"] = total * (1 + MISMATCH_SHARE)
@@ -462,7 +492,6 @@ def design_from(choice):
             "capacitor": dict(SHUNT_CAPACITOR),
         },
         "precharge": dict(PRECHARGE),
-        "bias": {"reference_ma": REFERENCE_MA, "rref": dict(RREF)},
     }
     if choice.stages == 2:
         load_units = max(2, round(choice.current2_ma / unit_ma))
@@ -475,6 +504,23 @@ def design_from(choice):
         }
         data["coupling"] = dict(COUPLING)
     return Design(data)
+
+
+def with_bias(design):
+    """The design with its bias cell and load loop: Rref for a quarter of the unit current at tt, and the
+    filter for the gate line of both loads."""
+    data = {key: value for key, value in design.data.items() if key not in ("loop", "bias", "filter", "timer")}
+    core = Design(data)
+    reference = core.unit_current() / lna_bias.UNIT_TO_REFERENCE
+    try:
+        rref = lna_bias.rref_length(reference)
+    except lna_bias.BiasError as error:
+        raise DesignError(str(error)) from None
+    gate_units = core.load_units(1) + 1 + core.load_units(2)
+    units, rf_length, _ = lna_bias.filter_sizes(core["stage1"]["load"], gate_units)
+    parts = lna_bias.sections(rref, units, rf_length)
+    parts["bias"] = {"reference_ma": round(reference * 1e3, 5), **parts["bias"]}
+    return Design({**data, **parts})
 
 
 def neighbours(choice, steps):
@@ -526,7 +572,7 @@ def toml_text(design):
         return f"{item:g}" if isinstance(item, float) else str(item)
 
     lines = [f"# generated by {GENERATOR}; change the sizing code, not this file"]
-    order = ["stage1", "stage2", "input_block", "coupling", "output_block", "shunt", "precharge", "bias"]
+    order = ["stage1", "stage2", "input_block", "coupling", "output_block", "shunt", "precharge", "loop", "bias", "filter", "timer"]
     for section, fields in sorted(design.data.items(), key=lambda item: order.index(item[0])):
         lines += ["", f"[{section}]"]
         lines += [f"{key} = {value(item)}" for key, item in fields.items()]
@@ -554,6 +600,45 @@ def print_supply(design, out=sys.stdout):
         print(f"| {name} | {value:.3f} mA |", file=out)
 
 
+BUDGET_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+
+
+def print_budget(design, build=ROOT / "build", out=sys.stdout):
+    """Per corner, the supply with every branch, each mirror's mismatch share and the wake-up budget, from the
+    schematic of build/ (architecture, Bias cell; design review R12, R13)."""
+    write_netlists(design, build)
+    cells = [build / "lna_core" / "lna_core.spice", build / "lna_bias" / "lna_bias.spice", build / "lna" / "lna.spice"]
+    folder = kit_models._folder()
+    for name in BUDGET_CORNERS:
+        corner = design.corners[name]
+        counted = supply_ma(design, corner)
+        result = ngspice.run_bench(folder / f"branches_{name}", ROOT / "benches" / "op_branches.sp", cells, corner)
+        measured = {key: float(value) for key, value in ngspice.PRINTED.findall(result.stdout)}
+        if "idd_ma" not in measured:
+            raise DesignError(f"op_branches at {name} printed no idd_ma\n{result.stdout[-1500:]}")
+        print(f"\nsupply at {name}: {counted['total']:.3f} mA counted, {measured['idd_ma']:.3f} mA simulated", file=out)
+        print("| branch | counted | simulated |", file=out)
+        print("|---|---|---|", file=out)
+        simulated = {"load1": measured["stage1_ma"], "load2": measured["stage2_ma"], "reference_copy": measured["reference_ma"],
+                     "replica_feed": measured["feed_ua"] / 1e3,
+                     "beta_multiplier": (measured["beta_diode_ua"] + measured["beta_multiplied_ua"]) / 1e3,
+                     "output_mirror": measured["output_ua"] / 1e3, "shift_sink": measured["shift_ua"] / 1e3}
+        for branch, value in simulated.items():
+            print(f"| {branch} | {counted[branch]:.3f} mA | {value:.3f} mA |", file=out)
+        print(f"| start-up pull-up | | {abs(measured['startup_ua']) / 1e3:.4f} mA |", file=out)
+
+        result = ngspice.run_bench(folder / f"t_amp_{name}", ROOT / "benches" / "t_amp.sp", cells[:1], corner)
+        t_amp = figures.reader("t_amp")(folder / f"t_amp_{name}")["t_amp_ns"]
+        terms, details = lna_bias.wake_budget(design, corner, build, t_amp)
+        print(f"\nwake-up budget at {name}: " + ", ".join(f"{key} {value:.2f} ns" for key, value in terms.items()), file=out)
+        print("  " + ", ".join(f"{key} {value:.3g}" for key, value in details.items()), file=out)
+        if name in ("tt", "slow_cold"):
+            shares = lna_bias.mismatch_shares(design, corner, build)
+            print(f"\nmismatch at {name}, 3 sigma of the first load's current: "
+                  + ", ".join(f"{key} {3 * value * 100:.2f} %" for key, value in shares.items())
+                  + f" (budget {MISMATCH_SHARE * 100:g} %)", file=out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="waitlessrf.blocks.lna")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -561,12 +646,14 @@ def main(argv=None):
     commands.add_parser("single", help="size the best single stage and print its figures, writing nothing")
     predicted = commands.add_parser("predict", help="print the predicted figures of blocks/lna.toml")
     predicted.add_argument("--extra-feedback-ff", type=float, default=0.0)
-    commands.add_parser("netlist", help="write lna_core and the bench stand-in into build/lna_core")
+    commands.add_parser("budget", help="print the supply, mismatch and wake-up budgets of blocks/lna.toml per corner")
+    commands.add_parser("bias", help="size the bias cell and the load loop for the core of blocks/lna.toml, and write it back")
+    commands.add_parser("netlist", help="write lna_core, its bench stand-in, lna_bias and lna into build/")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "size":
             choice, value = size()
-            design = design_from(choice)
+            design = with_bias(design_from(choice))
             PARAMETERS.write_text(toml_text(design))
             print(f"{choice}\nscore {value:.3f}\n")
             print_prediction(design)
@@ -584,9 +671,13 @@ def main(argv=None):
             print_prediction(design)
             print()
             print_supply(design)
+        elif arguments.command == "budget":
+            print_budget(load())
+        elif arguments.command == "bias":
+            PARAMETERS.write_text(toml_text(with_bias(load())))
         else:
             write_netlists(load())
-    except (DesignError, KitModelError) as error:
+    except (DesignError, KitModelError, lna_bias.BiasError, ngspice.SimulationError) as error:
         print(f"lna: {error}", file=sys.stderr)
         return 1
     return 0

@@ -19,9 +19,9 @@ FEWEST_SAMPLES_PER_CYCLE = 20
 STEP_TOLERANCE = 1e-3
 
 
-def reference_db(folder):
+def reference_db(folder, name="t_amp_ac.txt"):
     """The small-signal gain at the tone, 2 v(rfout) from the ac source of 1 V behind 50 ohm."""
-    path = Path(folder) / "t_amp_ac.txt"
+    path = Path(folder) / name
     sweep, (vout,) = read_vectors(path, 1, True)
     at_tone = np.abs(sweep - TONE_HZ) <= EDGE_TOLERANCE_HZ
     if not np.any(at_tone):
@@ -40,10 +40,10 @@ def uniform_step(time, path):
     return step
 
 
-def window_gains(time, voltage, path):
+def window_gains(time, voltage, path, edge_ns=EDGE_NS):
     """The end of each window after the edge, in ns from the edge, and the gain in dB of the tone in it."""
     step = uniform_step(time, path)
-    edge = EDGE_NS * 1e-9
+    edge = edge_ns * 1e-9
     samples = round(WINDOW_NS * 1e-9 / step)
     if time[-1] - edge < FEWEST_WINDOWS * WINDOW_NS * 1e-9:
         raise FigureError(f"{path}: the run ends {(time[-1] - edge) * 1e9:.4g} ns after the edge, "
@@ -67,6 +67,17 @@ def window_gains(time, voltage, path):
     return ends_ns, gains
 
 
+def settled_after(ends_ns, errors, length_ns):
+    """The end of the last window whose gain lies more than the tolerance from the reference, 0 where none
+    does, or length_ns where the last window still does."""
+    outside = np.flatnonzero(~(np.abs(errors) <= TOLERANCE_DB))
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == len(errors) - 1:
+        return length_ns
+    return float(ends_ns[outside[-1]])
+
+
 def t_amp_figures(folder):
     """Time after the gate edge until the gain at the tone stays within 1 dB of the small-signal gain."""
     path = Path(folder) / "t_amp.txt"
@@ -76,12 +87,5 @@ def t_amp_figures(folder):
     reference = reference_db(folder)
     ends_ns, gains = window_gains(time, voltage, path)
     errors = gains - reference
-
-    outside = np.flatnonzero(~(np.abs(errors) <= TOLERANCE_DB))
-    if outside.size == 0:
-        t_amp = 0.0
-    elif outside[-1] == len(errors) - 1:
-        t_amp = (time[-1] - EDGE_NS * 1e-9) * 1e9
-    else:
-        t_amp = float(ends_ns[outside[-1]])
+    t_amp = settled_after(ends_ns, errors, (time[-1] - EDGE_NS * 1e-9) * 1e9)
     return {"t_amp_ns": t_amp, "final_error_db": float(errors[-1])}

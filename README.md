@@ -18,17 +18,20 @@ A primitive is asked for by a small TOML request in requests/. The library check
 | abutment | two copies of a primitive side by side, the second mirrored | the copies' pins with a_ and b_, the shared ring once |
 | abutment, ring arrangement | a primitive with a guard_ring cell of its ring kind against its right edge | the primitive's pins |
 
-## LNA core
+## LNA
 
-lna_core is the amplifier without its bias cell: two shunt-feedback npn13G2 stages with PMOS current-source loads, a MIM coupling capacitor, MIM port blocks, an output shunt for stability and a precharge switch that charges the input block at wake-up. The sizing code in waitlessrf/blocks/lna.py writes blocks/lna.toml, from which the schematic netlist is generated out of the primitives' netlists. Until the bias cell exists, the benches drive the load gate lines from an ideal stand-in that the same code writes beside the netlist.
+lna is the amplifier with its switchable bias. lna_core holds two shunt-feedback npn13G2 stages with PMOS current-source loads, the loop that sets the loads' current, a MIM coupling capacitor, MIM port blocks, an output shunt for stability and a precharge switch that charges the input block at wake-up. lna_bias holds a beta multiplier with its start-up, the mirror that sinks the loop's currents, the gate line's filter, the wake-up timer and the switches that hold every node while en is low. The sizing code in waitlessrf/blocks/lna.py and waitlessrf/blocks/lna_bias.py writes blocks/lna.toml, from which the schematic netlists are generated out of the primitives' netlists. The benches of lna_core alone feed its loop from an ideal stand-in that the same code writes beside its netlist.
 
-| command | what it does |
+| command | does |
 |---|---|
-| `python3 -m waitlessrf.blocks.lna size` | sizes the cascade, writes blocks/lna.toml and prints the predicted figures and supply branches |
+| `python3 -m waitlessrf.blocks.lna size` | sizes the cascade and the bias cell, writes blocks/lna.toml and prints the predicted figures and supply branches |
+| `python3 -m waitlessrf.blocks.lna bias` | sizes the bias cell for the core of blocks/lna.toml and writes the file back |
+| `python3 -m waitlessrf.blocks.lna budget` | prints the supply with every branch, the wake-up budget and each mirror's mismatch share per corner |
 | `python3 -m waitlessrf.blocks.lna predict` | prints the predicted figures of blocks/lna.toml at the locked corners and slow_hot |
 | `python3 -m waitlessrf.blocks.lna single` | sizes the best single stage with the same code and prints its figures |
-| `python3 -m waitlessrf.blocks.lna netlist` | writes build/lna_core/lna_core.spice and the bench stand-in (part of `make`) |
-| `signoff sim signoff/lna_crossings.toml sp noise op_branches t_amp --schematic` | runs the benches at the locked corners, slow_hot and every crossing |
+| `python3 -m waitlessrf.blocks.lna netlist` | writes the netlists of lna, lna_core and lna_bias, the core benches' stand-in and the wake bench's schedule into build/ (part of `make`) |
+| `signoff sim signoff/lna_crossings.toml sp noise op off wake op_branches off_branches t_amp --schematic` | runs the benches at the locked corners, slow_hot and every crossing |
+| `python3 studies/lna_loops.py` | prints the loop gain and phase margin of the beta multiplier and the load loop, and the start-up from zero current |
 
 ## Use
 
@@ -46,4 +49,4 @@ The project needs the installed `signoff` command. Its configurations are signof
 
 ## Documents
 
-The reference manual is in doc/, with the primitives' results, mismatch and inductor model in doc/primitives.rst, the LNA core's design, sizing and corner results in doc/lna.rst, and the project's design review in doc/design_review.rst.
+The reference manual is in doc/, with the primitives' results, mismatch and inductor model in doc/primitives.rst, the LNA's design, sizing, corner, wake-up, mismatch and loop results in doc/lna.rst, and the project's design review in doc/design_review.rst.
