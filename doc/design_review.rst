@@ -145,7 +145,7 @@ The plan moved to a cascade of two shunt-feedback stages after a schematic study
 The load loop and the bias cell
 -------------------------------
 
-The second review's cases R12 to R15 (the plan's review, Load loop and bias cell) put rules on the bias cell and the load loop. The table gives what the design does about each and the run that covers it. The figures are from ``signoff sim signoff/lna_crossings.toml sp noise op off op_branches off_branches t_amp sp_extra_cbc --schematic`` and ``python3 -m waitlessrf.blocks.lna budget``, both on the commit that adds the bias cell.
+The second review's cases R12 to R15 (the plan's review, Load loop and bias cell) put rules on the bias cell and the load loop. The table gives what the design does about each and the run that covers it. The figures are from ``signoff sim signoff/lna_crossings.toml sp noise op off op_branches off_branches t_amp sp_extra_cbc --schematic`` and ``python3 -m waitlessrf.blocks.lna budget``, both on commit 55c82e6.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ The second review's cases R12 to R15 (the plan's review, Load loop and bias cell
    * - R12
      - The reference copy and the replica feed each draw a share of the load current that the supply count left out, and with the bias branches fast_hot reached 6.00 to 6.06 mA.
      - high
-     - The sizing code counts the two reference units, the replica feed, both beta multiplier branches, the output branch and the shift sink, each at the bias cell's own corner scale, and sizes the core for 5.4 mA with 4 % of mismatch at fast_hot. It counts 5.11 mA at fast_hot, where the schematic draws 5.26 mA. The 2.9 % between them is the output mirror's systematic error, which the op_branches bench shows as the sink's current against eight times the output branch's.
+     - The sizing code counts the two reference units, the replica feed, both beta multiplier branches, the output branch and the shift sink, each at the bias cell's own corner scale, and sizes the core for 5.4 mA with 4 % of mismatch at fast_hot. It counts 5.10 mA at fast_hot, where the schematic draws 5.25 mA. The 2.9 % between them is the output mirror's systematic error, which the op_branches bench shows as the sink's current against eight times the output branch's.
      - The test test_supply_against_schematic holds the count within 5 % of the op bench at fast_hot and slow_cold, and the op bench reads idd at every corner and crossing.
    * - R13
      - The load mirror alone takes 2.7 % of the 4 % 3-sigma budget, and a beta multiplier large enough for the rest carries about 3 pF of gate, which slows the start.
@@ -169,12 +169,12 @@ The second review's cases R12 to R15 (the plan's review, Load loop and bias cell
    * - R14
      - In sleep the load PMOS leaks with the whole supply across it, and an unstacked sink or boost on the pulled-up gate line adds about 0.8 uA.
      - medium
-     - The sinks, the shift sink and the boost each pass an NMOS switch that is off in sleep, and the beta multiplier's resistor and the start-up's sense device have one too. The supply with en low is 0.79 uA at fast_hot, of which the loads leak 0.32 uA, the precharge switch 0.11 uA and the sinks 0.07 uA.
+     - The sinks, the shift sink and the boost each pass an NMOS switch that is off in sleep, and the beta multiplier's resistor and the start-up's sense device have one too. The supply with en low is 0.78 uA at fast_hot, of which the loads leak 0.32 uA, the precharge switch 0.11 uA and the sinks 0.07 uA.
      - The off bench at every corner and crossing, and off_branches for each path, with a test that the paths add up to the off bench's current.
    * - R15
      - The cascode's margin Vsg_ref - (vdd - Vc) - Vdsat is near zero at fast_hot, so a rule that the cascode stays saturated cannot hold.
      - low
-     - The shift device, a copy of the cascode at the same current density, is diode-connected from the replica's collector, so the cascode's gate follows that collector and works in triode where it must. The margin is 0.024 V at fast_hot and -0.030 V at fast transistors with slow passives at 125 C and 1.26 V, where the cascode is in triode. The reference's drain stays within 10.2 mV of the replica's collector and each load within 0.7 % of its intended current at every corner and crossing.
+     - The shift device, a copy of the cascode at the same current density, is diode-connected from the replica's collector, so the cascode's gate follows that collector and works in triode where it must. The margin is 0.023 V at fast_hot and -0.031 V at fast transistors with slow passives at 125 C and 1.26 V, where the cascode is in triode. The reference's drain stays within 13.7 mV of the replica's collector and each load within 1.1 % of its intended current at every corner and crossing.
      - op_branches prints the margin, the drain error and each load's error at every corner and crossing, and the loop study in doc/lna.rst includes fast_hot.
 
 Cases from a review of the core as sized

@@ -1,10 +1,7 @@
-LNA core
-========
+LNA
+===
 
-lna_core is the amplifier of the lna block without its bias cell. It is a cascade of two npn13G2 common-emitter stages, each with a feedback resistor from collector to base and a PMOS current-source load. A MIM capacitor couples the stages, MIM blocks isolate both ports for DC, an rppd in series with a MIM capacitor loads the output for stability, and a PMOS switch charges the input block when the amplifier wakes. The sizing code in waitlessrf/blocks/lna.py writes blocks/lna.toml, and the schematic netlist build/lna_core/lna_core.spice is generated from that file and the primitives' own netlist functions. Every figure on this page is from that schematic, with kit devices everywhere in the core and an ideal stand-in for the bias cell.
-
-Circuit
--------
+lna is the low-noise amplifier of waitlessrf, a cascade of two npn13G2 shunt-feedback stages for 3.1 to 4.85 GHz that draws almost nothing while en is low and reaches its gain within 50 ns of en rising. It holds two cells. lna_core is the amplifier with its PMOS loads and the loop that sets their current, and lna_bias is the switchable bias cell that feeds that loop, filters the load gate line and times the wake-up. The sizing code in waitlessrf/blocks/lna.py and waitlessrf/blocks/lna_bias.py writes blocks/lna.toml, and the schematic netlists build/lna/lna.spice, build/lna_core/lna_core.spice and build/lna_bias/lna_bias.spice are generated from that file and the primitives' own netlist functions. No ideal element is left in any of them. Every figure on this page is from those schematics.
 
 .. list-table::
    :header-rows: 1
@@ -15,19 +12,13 @@ Circuit
      - description
    * - rfin
      - input
-     - RF input, 50 ohm, DC-blocked by the input block
+     - RF input, 50 ohm, DC-blocked on chip
    * - rfout
      - output
-     - RF output, 50 ohm, DC-blocked by the output block
-   * - g1
+     - RF output, 50 ohm, DC-blocked on chip
+   * - en
      - input
-     - gate line of the first load and of the replica's feed, from the bias cell
-   * - g2
-     - input
-     - gate line of the second load, from the bias cell
-   * - precharge_n
-     - input
-     - low for the precharge pulse after en rises, high otherwise and in sleep
+     - enable, 1.2 V CMOS, high turns the amplifier on
    * - vdd
      - supply
      - 1.2 V, specified from 1.14 to 1.26 V
@@ -35,7 +26,40 @@ Circuit
      - ground
      - ground and substrate
 
-Each feedback resistor carries the base current from its collector, so each stage biases itself with its collector a few mV above its base. The first stage is matched to 50 ohm against the second stage's input, and the second drives the 50 ohm load. The parts below are those of blocks/lna.toml, with their values from the kit's typical models at 27 C.
+Core
+----
+
+Each feedback resistor carries the base current from its collector, so each stage biases itself with its collector a few mV above its base. The first stage is matched to 50 ohm against the second stage's input, and the second drives the 50 ohm load. A MIM capacitor couples the stages, MIM blocks isolate both ports for DC, an rppd in series with a MIM capacitor loads the output for stability, and a PMOS switch charges the input block when the amplifier wakes.
+
+Both loads hang on one gate line, gate, whose voltage the load loop sets. The first load's mirror holds one more unit that feeds the replica, an npn13G2 unit of the first array self-biased through M times RF1, so that the replica's collector cr sits at the first collector's voltage. Two load units on a second line, line, form the reference. The bias cell sinks twice the unit current from line through a PMOS cascode, whose gate is held by a shift device, a diode-connected copy of the cascode at the same current density that hangs from cr. The cascode's source, the reference's drain x, therefore sits at the replica's collector voltage, and the reference carries the sink's current at the load's own source-drain voltage. line is a low-impedance node, and the bias cell's Rf and Cstart filter it onto gate. The second load's collector sits 5 to 8 mV above the first, so it shares the gate line as a scaled copy, and the branch bench shows it within 0.7 % of its intended current at every corner and crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - description
+   * - rfin, rfout
+     - RF
+     - as lna's
+   * - gate
+     - input
+     - the loads' gate line, from the bias cell's filter
+   * - line
+     - input
+     - the reference's gate and the cascode's drain, where the bias cell sinks the reference current
+   * - shift
+     - input
+     - the shift device's gate and drain, where the bias cell sinks its current
+   * - precharge_n
+     - input
+     - low for the precharge pulse after en rises, high otherwise and in sleep
+   * - vdd, vss
+     - supply
+     - as lna's
+
+The parts below are those of blocks/lna.toml, with their values from the kit's typical models at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -46,25 +70,31 @@ Each feedback resistor carries the base current from its collector, so each stag
      - size
    * - first stage
      - hbt_array lna_core_q1
-     - 22 npn13G2 units of one emitter and the array's replica unit, 2.25 mA at tt
+     - 22 npn13G2 units of one emitter and the array's replica unit, 2.0 mA at tt
    * - RF1
      - res_array lna_core_rf1
-     - two rppd segments of 1 by 9.73 um in parallel, 1285 ohm
+     - two rppd segments of 1 by 6.965 um in parallel, 930 ohm
    * - replica resistor
      - res_array lna_core_replica
-     - eleven segments of RF1's geometry in series, 28.3 kohm, M times RF1
+     - eleven segments of RF1's geometry in series, 20.5 kohm, M times RF1
    * - first load
      - mos_mirror lna_core_load1
-     - 22 sg13_lv_pmos units of 2 by 2.75 um, L 0.175 um, and one more unit that feeds the replica
+     - 22 sg13_lv_pmos units of 2 by 2.75 um, L 0.3 um, and one more unit that feeds the replica
    * - second stage
      - hbt_array lna_core_q2
-     - 4 units and the replica unit, all five amplifying, 0.818 mA at tt
+     - 6 units and the replica unit, all seven amplifying, 0.818 mA at tt
    * - RF2
      - res_array lna_core_rf2
-     - two rppd segments of 1 by 11.405 um in parallel, 1500 ohm
+     - two rppd segments of 1 by 7.2 um in parallel, 960 ohm
    * - second load
      - mos_mirror lna_core_load2
-     - 8 units of the first load's geometry
+     - 9 units of the first load's geometry
+   * - reference
+     - kit sg13_lv_pmos
+     - 2 units of the first load's geometry, gate on line
+   * - cascode and shift device
+     - kit sg13_lv_pmos
+     - 16 fingers of 10 um and 1 finger of 3 um, L 0.3 um
    * - input block
      - cap_array lna_core_input
      - 16 cap_cmim units of 25 by 25 um, 15.06 pF, bottom plate on rfin
@@ -76,32 +106,63 @@ Each feedback resistor carries the base current from its collector, so each stag
      - 4 units of 22.4 by 22.4 um, 3.03 pF, bottom plate on rfout
    * - output shunt
      - res_array lna_core_shunt_r, cap_array lna_core_shunt_c
-     - rppd of 2 by 1.045 um, 170 ohm, in series with 12 units of 25 by 25 um, 11.3 pF
+     - rppd of 2 by 1.275 um, 200 ohm, in series with 12 units of 25 by 25 um, 11.3 pF
    * - precharge switch
      - kit sg13_lv_pmos
      - 4 fingers of 10 um, L 0.2 um, from vdd to the first base
 
-The load currents are PTAT over the rppd reference that the bias cell will use, so the stages' gm stays nearly constant over temperature. Relative to tt they are 0.713 at slow_cold, 1.185 at slow_hot and 1.445 at fast_hot. The replica unit carries the first load's unit current at the array's current density through M times RF1, so its collector sits at the first collector's voltage, which the branch bench shows within 0.2 mV at every corner. The bias cell will hold the first load's reference at that voltage.
+The input block charges to the first base's operating voltage at every wake-up, which through RF1 alone takes far longer than the plan's 15 ns for the core, so the precharge switch pulls the first base up while precharge_n is low. The coupling capacitor and the output block are small, so that the loads charge them within a few ns. The shift device draws its current from cr, so the replica runs a few % under the array's current density and cr sits 1.5 to 3 mV under the first collector.
 
-The benches drive the gate lines from lna_core_stand_in, which the sizing code writes beside the netlist. It makes the PTAT current from an ideal voltage over a kit rppd of the reference's geometry, scales it ideally, and sinks it from a reference PMOS unit of each load whose drain an ideal level shift holds at that stage's collector. An RC of one second filters the gate lines, so the stand-in adds nothing at RF. It is a bench part, and the bias cell replaces it.
+Bias cell
+---------
 
-The input block charges to the first base's operating voltage at every wake-up. Through RF1 alone that takes far longer than the 15 ns that the plan gives the core (RF1 times the block is 19 ns), so the precharge switch pulls the first base up while precharge_n is low. The bias cell's timer will drive precharge_n low for 3 ns after en rises, together with the gate boost. The coupling capacitor and the output block are small, so that the loads charge them within a few ns. The shunt capacitor is large, so that the shunt stays resistive down to 0.1 GHz, where mu is least, and it costs no wake-up time, because both its plates sit at 0 V.
+lna_bias holds a beta multiplier, its start-up, an output mirror that sinks the load loop's currents, the filter of the gate line, a wake-up timer with the boost and the bypass of Rf, and the switches that hold every node while en is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - part
+     - function and size
+   * - beta multiplier
+     - NMOS 20/1 um and eight copies of it with Rref, one rppd of 1 by 15.75 um (4.3 kohm at tt), in the source, and a PMOS mirror of 20/1 um. It makes a quarter of the load unit current, 22.7 uA at tt.
+   * - start-up
+     - The sense node is held high in sleep and pulled up weakly while en is high, and a copy of the beta multiplier's NMOS pulls it low once the cell conducts. While it is high, a 4 um NMOS pulls the PMOS gate line low. It draws 2.5 to 4 uA once the cell runs.
+   * - output mirror
+     - A PMOS copy feeds the current into an NMOS diode of 8/1 um, and eight copies of that diode sink the reference current from line, a half-width copy the shift device's current from shift.
+   * - filter
+     - Rf, one rppd of 1 by 7.125 um (1.9 kohm), from line to gate, and Cstart, three cap_cmim units of 25 by 25 um (2.82 pF), from gate to vdd. Cstart is 84 % of the gate line's capacitance at tt, and the pole lies at 25 MHz.
+   * - timer
+     - Three RC delays of rppd and cap_cmim, each cleared at once in sleep. The boost runs about 3 ns from en, the precharge about 2.5 ns after it, and the bypass of Rf about 40 ns from the boost's end.
+   * - boost
+     - A 2 um NMOS in series with an enable switch pulls the gate line for the boost pulse, and stops short of the final gate voltage at every corner.
+   * - bypass
+     - A transmission gate across Rf lets the reference's diode settle the gate line directly, and opens once the loop has settled.
+   * - switches
+     - With en low they pull gate, line and the PMOS gate line to vdd, the NMOS gate lines and shift to vss, the sense node to vdd and the delays to vss, and the precharge input stays high. The sinks, the boost, Rref and the sense device each pass a switch that is off in sleep (design review R14).
+
+The beta multiplier's current follows PTAT only in part. Against tt it is 0.649 at slow_cold, 1.155 at slow_hot and 1.611 at fast_hot, where an ideal PTAT current over rppd gives 0.713, 1.185 and 1.445. The sizing code therefore reads the bias cell's own scale at every corner from a simulation of the cell, and sizes the core with it, so the supply at fast_hot holds its target.
+
+The timer runs the wake-up in order. The boost pulls the gate line most of the way while the beta multiplier starts. The precharge pulse then charges the input block with the loads already on. The bypass closes Rf from the boost's end, so that the reference's diode settles the gate line with a time constant of a few ns rather than through the 25 MHz pole, and opens again once the line has settled. Every node is held in sleep, so the wake-up is the same after any sleep (Wake-up).
 
 Sizing
 ------
 
-``python3 -m waitlessrf.blocks.lna size`` sizes the cascade and writes blocks/lna.toml with a first line that names the command. It reads the kit's models for each corner of signoff/lna.limits.toml, signoff/lna.toml and signoff/lna_crossings.toml.
+``python3 -m waitlessrf.blocks.lna size`` sizes the cascade, then the bias cell, and writes blocks/lna.toml with a first line that names the command. ``python3 -m waitlessrf.blocks.lna bias`` sizes the bias cell alone for the core in the file. Both read the kit's models for each corner of signoff/lna.limits.toml, signoff/lna.toml and signoff/lna_crossings.toml.
 
 * The emitter and base resistance of a unit come from the npn13G2 card, 7.13 ohm times 4/Nx for the emitter, with the corner's vbic_re and vbic_rbx factors and the card's temperature exponents. At slow_cold the emitter resistance is 28.5 times 1.27 times 1.11, 40.3 ohm.
 * gm, gpi and the junction capacitances of one unit come from an ngspice table of the unit against its collector current, with its base tied to its collector. The overlap and substrate parts come from the card.
 * The load's conductance, drain capacitance (intrinsic, junction and overlap), noise and gate voltage come from an ngspice table of one load unit over its source-gate and source-drain voltage.
 * The rppd and cap_cmim values come from the kit's cards with the corner's sheet resistance, widening, heads and temperature terms, and tests hold them against ngspice within 0.1 %.
+* Every bias current follows the beta multiplier's current at the corner against tt, from an operating point of the bias cell alone.
 
 Each stage's operating point follows from its current, the unit table and the feedback resistor. The small-signal model of the cascade is a nodal network of each array as a hybrid-pi with its emitter and base resistance, the feedback resistors, the loads, the capacitors and the precharge switch's drain. It gives S-parameters, mu and mu' and the noise figure with noiseless terminations and the source at 290 K, from 71 points in the band and 99 from 0.1 to 20 GHz. The design equations of the architecture (Gm = gm/(1 + gm re), Av = -(Gm - 1/RF)(RL || RF), Rin = (RF + RL)/(1 + Gm RL)) are the low-frequency limit of this network.
 
-The search moves the unit counts, the currents, RF1, RF2, the shunt resistor and the load length. It raises the least of five margins over every corner and crossing, each scaled by the step that the sizing counts as alike: S21 over 16 dB in 1.5 dB, S11 under -12 dB in 3 dB, NF under 3.2 dB in 0.5 dB, mu over 1.1 in 0.15 and the supply with 4 % of mismatch under 5.4 mA in 0.3 mA. So the gain that the cascade has to spare goes into margin everywhere else, and slow_hot, where the gain is least, holds the S21 margin as the plan's sizing corner. The supply counts both loads, the load's reference copy and the replica feed (design review R12), and three bias cell branches of 50 uA at tt that scale with the loads. The search is a deterministic coordinate search, so the same code writes the same file, and a test holds blocks/lna.toml equal to the generator's output.
+The search moves the unit counts, the currents, RF1, RF2, the shunt resistor and the load length. It raises the least of five margins over every corner and crossing, each scaled by the step that the sizing counts as alike: S21 over 16 dB in 1.5 dB, S11 under -12 dB in 3 dB, NF under 3.2 dB in 0.5 dB, mu over 1.1 in 0.15 and the supply with 4 % of mismatch under 5.4 mA in 0.3 mA. So the gain that the cascade has to spare goes into margin everywhere else, and slow_hot, where the gain is least, holds the S21 margin as the plan's sizing corner. The supply counts both loads, the two reference units and the replica feed (design review R12), both beta multiplier branches, the output branch and the shift sink. The search is a deterministic coordinate search, so the same code writes the same file, and a test holds blocks/lna.toml equal to the generator's output.
 
-On commit dad027d the sizing predicts the figures below (``python3 -m waitlessrf.blocks.lna predict``), beside the schematic's from the run under Results. A test holds S21, S11 and NF within 0.5 dB at slow_cold and slow_hot, and the branch bench's stage currents within 1 % and collector voltages within 5 mV.
+The bias cell's device sizes are set in waitlessrf/blocks/lna_bias.py. The sizing code solves Rref's length for a quarter of the unit current at tt on the simulated beta multiplier, and sizes Cstart for at least 80 % of the gate line's capacitance and Rf for a 25 MHz pole, both from the kit's values and the load units' simulated gate capacitance. ``python3 -m waitlessrf.blocks.lna budget`` prints at each locked corner and slow_hot the supply with every branch, counted and simulated, the wake-up budget, and at tt and slow_cold each mirror's share of the mismatch.
+
+The sizing predicts the figures below (``python3 -m waitlessrf.blocks.lna predict``), beside lna_core's schematic with the stand-in bias of the core's benches set to the sizing's current scale. A test holds S21, S11 and NF within 0.5 dB at slow_cold and slow_hot, and the collector voltages within 5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -114,21 +175,21 @@ On commit dad027d the sizing predicts the figures below (``python3 -m waitlessrf
      - NF predicted
      - NF schematic
    * - slow_cold
-     - 18.80 dB
-     - 18.72 dB
-     - -15.27 dB
-     - -14.97 dB
-     - 1.53 dB
-     - 1.74 dB
+     - 16.91 dB
+     - 16.71 dB
+     - -13.45 dB
+     - -13.12 dB
+     - 1.79 dB
+     - 2.02 dB
    * - slow_hot
-     - 17.71 dB
-     - 17.72 dB
-     - -14.37 dB
-     - -14.04 dB
-     - 2.79 dB
-     - 2.81 dB
+     - 16.44 dB
+     - 16.30 dB
+     - -12.95 dB
+     - -12.69 dB
+     - 3.04 dB
+     - 3.08 dB
 
-The supply at fast_hot, as the sizing counts it, is 3.25 mA for the first load, 1.18 mA for the second, 0.15 mA each for the reference copy and the replica feed and 0.22 mA for the bias cell, 4.94 mA in all and 5.14 mA with 4 % of mismatch. The op bench reads 4.56 mA for the core, which holds both loads and the replica feed. A second load loop for stage 2 would add a reference branch of 0.17 mA.
+With the loop in the core, the loads run 1.1 to 1.5 % under the unit current that the sizing takes, because the reference's drain sits a few mV off the replica's collector and the collector 1.5 to 3 mV under the first collector. The test of the stage currents within 1 % of the sizing is kept as a listed miss.
 
 Why two stages
 --------------
@@ -159,134 +220,339 @@ The single stage meets no row but NF. Its S21 equals the 12.15 dB of the plan's 
 Results
 -------
 
-The figures come from ``signoff sim signoff/lna_crossings.toml sp noise op_branches t_amp sp_extra_cbc --schematic`` on commit fccf791, at the three locked corners, slow_hot and every crossing. Saturation is the load's source-drain voltage less the kit's vdss, for the first and the second load.
+The figures come from ``signoff sim signoff/lna_crossings.toml sp noise op off op_branches off_branches t_amp sp_extra_cbc --schematic`` and ``signoff sim signoff/lna_crossings.toml wake --schematic`` on commit 55c82e6, at the three locked corners, slow_hot and every crossing. Wake-up is the longest settling over the five edges of the wake bench, and core t_amp is lna_core's own with its gate stepped ideally.
 
 .. list-table::
    :header-rows: 1
+
+Every row of the specification holds on the schematic at every corner and crossing. The least margins are S21 3.99 dB over 12 dB at slow_hot, S11 2.46 dB under -10 dB at slow_hot, NF 0.85 dB under 4 dB at slow_hot, a supply 0.75 mA under 6 mA at fast_hot, 1.22 uA under the 2 uA off limit at fast_hot, mu 0.175 over 1 at fast_hot and a wake-up WAKE. Against the plan's schematic targets, S21 misses 16 dB by 0.01 dB at slow_hot and meets the 15 dB stretch row there, S11 is 0.46 dB under -12 dB and NF 0.05 dB over 3.2 dB at slow_hot, and mu holds 1.1 with 0.075 to spare. The supply at fast_hot is 5.25 mA, 5.46 mA with 4 % of mismatch, 0.06 mA past the 5.4 mA target. Over 20 fixed-seed samples at tt, S21 runs from 19.14 to 19.75 dB (sigma 0.21 dB), S11 from -18.33 to -17.08 dB (sigma 0.42 dB) and the supply from 3.12 to 3.32 mA (sigma 2.1 %).
+
+With 10 fF added between base and collector of each stage (benches/sp_extra_cbc.sp, design review R3), mu least is unchanged, because it is set at 0.1 GHz. The added coupling costs about 1.1 dB of S21, to 14.94 dB at slow_hot, and moves S11 by less than 1.4 dB.
+
+Load loop and supply
+--------------------
+
+The branch bench prints each load against its intended current, the unit count times the sink's current over the two reference units, the reference's drain against the replica's collector, the cascode margin Vsg_ref - (vdd - Vc) - Vdsat, and each load's source-drain voltage over the kit's vdss.
 
    * - corner
      - S21 least
      - S11 greatest
      - NF greatest
      - mu least
-     - core supply
-     - t_amp
-     - saturation
+     - supply
+     - supply off
+     - wake-up
+     - core t_amp
    * - tt
-     - 20.29 dB
-     - -18.21 dB
-     - 1.90 dB
-     - 1.362
-     - 3.17 mA
-     - 11.5 ns
-     - 0.133, 0.120 V
-   * - slow_cold
-     - 18.72 dB
-     - -14.97 dB
-     - 1.74 dB
-     - 1.458
-     - 2.26 mA
-     - 10.5 ns
-     - 0.068, 0.057 V
-   * - fast_hot
-     - 21.47 dB
-     - -21.63 dB
-     - 2.20 dB
-     - 1.221
-     - 4.56 mA
-     - 10.0 ns
-     - 0.215, 0.197 V
-   * - slow_hot
-     - 17.72 dB
-     - -14.04 dB
-     - 2.81 dB
-     - 1.465
-     - 3.76 mA
-     - 10.25 ns
-     - 0.081, 0.069 V
-   * - fast and hot, 1.14 V
-     - 21.08 dB
-     - -18.54 dB
-     - 2.22 dB
+     - 19.50 dB
+     - -17.86 dB
+     - 2.08 dB
      - 1.276
-     - 4.56 mA
-     - 9.5 ns
-     - 0.090, 0.072 V
-   * - ss, passives bcs, -40 C, 1.14 V
-     - 19.77 dB
-     - -16.57 dB
-     - 1.66 dB
-     - 1.305
-     - 2.75 mA
-     - 5.25 ns
-     - 0.045, 0.034 V
-   * - ss, passives bcs, -40 C, 1.26 V
-     - 20.33 dB
-     - -20.20 dB
-     - 1.63 dB
-     - 1.221
-     - 2.75 mA
+     - 3.24 mA
+     - 0.008 uA
+     - no value
+     - 8.50 ns
+   * - slow_cold
+     - 16.68 dB
+     - -13.12 dB
+     - 2.04 dB
+     - 1.427
+     - 2.03 mA
+     - 0.001 uA
+     - no value
+     - 8.50 ns
+   * - fast_hot
+     - 21.67 dB
+     - -23.96 dB
+     - 2.27 dB
+     - 1.175
+     - 5.25 mA
+     - 0.776 uA
+     - no value
+     - 8.50 ns
+   * - slow_hot
+     - 15.99 dB
+     - -12.46 dB
+     - 3.15 dB
+     - 1.429
+     - 3.50 mA
+     - 0.070 uA
+     - no value
      - 8.75 ns
-     - 0.171, 0.161 V
+   * - fast and hot, 1.14 V
+     - 20.23 dB
+     - -18.53 dB
+     - 2.40 dB
+     - 1.236
+     - 4.85 mA
+     - 0.740 uA
+     - no value
+     - 8.00 ns
+   * - ss, passives bcs, -40 C, 1.14 V
+     - 17.79 dB
+     - -16.43 dB
+     - 1.93 dB
+     - 1.246
+     - 2.48 mA
+     - 0.001 uA
+     - no value
+     - 7.50 ns
+   * - ss, passives bcs, -40 C, 1.26 V
+     - 19.58 dB
+     - -21.55 dB
+     - 1.80 dB
+     - 1.176
+     - 2.78 mA
+     - 0.002 uA
+     - no value
+     - 7.50 ns
    * - ss, passives bcs, 125 C, 1.14 V
-     - 18.78 dB
-     - -15.27 dB
-     - 2.67 dB
-     - 1.337
-     - 4.58 mA
-     - 8.25 ns
-     - 0.045, 0.032 V
+     - 16.95 dB
+     - -14.82 dB
+     - 3.01 dB
+     - 1.281
+     - 4.24 mA
+     - 0.070 uA
+     - no value
+     - 7.25 ns
    * - ss, passives bcs, 125 C, 1.26 V
-     - 19.31 dB
-     - -18.10 dB
-     - 2.63 dB
-     - 1.254
-     - 4.58 mA
-     - 9.25 ns
-     - 0.172, 0.159 V
+     - 18.60 dB
+     - -18.51 dB
+     - 2.83 dB
+     - 1.206
+     - 4.69 mA
+     - 0.075 uA
+     - no value
+     - 8.00 ns
    * - ff, passives wcs, -40 C, 1.14 V
-     - 20.85 dB
-     - -16.68 dB
-     - 1.41 dB
-     - 1.453
-     - 2.26 mA
-     - 12.75 ns
-     - 0.082, 0.072 V
+     - 20.43 dB
+     - -16.58 dB
+     - 1.52 dB
+     - 1.391
+     - 2.42 mA
+     - 0.010 uA
+     - no value
+     - 9.50 ns
    * - ff, passives wcs, -40 C, 1.26 V
-     - 21.21 dB
-     - -18.95 dB
-     - 1.40 dB
-     - 1.453
-     - 2.26 mA
-     - 15.0 ns
-     - 0.206, 0.196 V
+     - 22.03 dB
+     - -21.70 dB
+     - 1.42 dB
+     - 1.286
+     - 2.67 mA
+     - 0.015 uA
+     - no value
+     - 12.00 ns
    * - ff, passives wcs, 125 C, 1.14 V
-     - 19.87 dB
-     - -15.74 dB
-     - 2.38 dB
-     - 1.458
-     - 3.74 mA
-     - 14.0 ns
-     - 0.122, 0.105 V
+     - 19.35 dB
+     - -15.05 dB
+     - 2.52 dB
+     - 1.421
+     - 4.00 mA
+     - 0.740 uA
+     - no value
+     - 10.25 ns
    * - ff, passives wcs, 125 C, 1.26 V
-     - 20.16 dB
-     - -17.24 dB
-     - 2.36 dB
-     - 1.458
-     - 3.74 mA
-     - 15.0 ns
-     - 0.246, 0.229 V
+     - 20.66 dB
+     - -18.23 dB
+     - 2.39 dB
+     - 1.336
+     - 4.31 mA
+     - 0.776 uA
+     - no value
+     - 11.00 ns
 
-Every schematic target of the plan's budget table that the core can show is met at every corner and crossing. The least margins are S21 1.72 dB over 16 dB at slow_hot, S11 2.04 dB under -12 dB at slow_hot, NF 0.39 dB under 3.2 dB at slow_hot and mu 0.121 over 1.1 at fast_hot, where mu' is least at 0.1 GHz. t_amp reaches the 15 ns target exactly at fast transistors with slow passives and 1.26 V. The supply target needs the bias cell and is left to it. The core's own figures at tt over the 20 fixed-seed samples of the same run are S21 20.03 to 20.53 dB (sigma 0.14 dB), S11 -18.54 to -17.82 dB (sigma 0.19 dB) and a supply of 3.08 to 3.23 mA (sigma 1.2 %).
+Each load stays within 1.1 % of its intended current, and the second load, on the same gate line, within 1.1 % of its own, well inside the 5 % past which the plan adds a second loop. The cascode works in triode at fast transistors with slow passives at 125 C and 1.26 V, where its margin is -0.031 V, and the loop still holds the reference's drain at the replica's collector there. The loads are nearest triode at slow transistors with fast passives, 125 C and 1.14 V, with 7.5 and 2.2 mV over vdss.
 
-With 10 fF added between base and collector of each stage (benches/sp_extra_cbc.sp, design review R3), mu least is unchanged at 1.221 at fast_hot, because it is set at 0.1 GHz. The added coupling costs 1.2 to 1.4 dB of S21, to 16.50 dB at slow_hot, and moves S11 by less than 2.1 dB, to -14.27 dB at slow_hot and -19.52 dB at fast_hot.
+The sizing counts every branch of the supply. ``python3 -m waitlessrf.blocks.lna budget`` on commit 55c82e6 gives at fast_hot:
 
-Wake-up of the core
--------------------
+.. list-table::
+   :header-rows: 1
 
-The t_amp bench steps both gate lines from vdd to the stand-in's operating gate voltages at 1 ns, with precharge_n low for the precharge pulse, and demodulates a -60 dBm tone at 4 GHz in windows of four cycles. t_amp is the end of the last window whose gain lies more than 1 dB from the .ac gain of the same deck, and final_error_db is the last window's gain against it. A window fit of an offset and a ramp with the tone keeps the wake-up step at rfout, tens of mV beside a tone of a few mV, out of the gain.
+   * - branch
+     - counted
+     - simulated
+   * - first load
+     - 3.223 mA
+     - 3.325 mA
+   * - second load
+     - 1.319 mA
+     - 1.358 mA
+   * - reference, two units
+     - 0.293 mA
+     - 0.303 mA
+   * - replica feed
+     - 0.146 mA
+     - 0.151 mA
+   * - beta multiplier, both branches
+     - 0.073 mA
+     - 0.072 mA
+   * - output mirror's diode
+     - 0.037 mA
+     - 0.036 mA
+   * - shift sink
+     - 0.009 mA
+     - 0.007 mA
 
-The precharge pulse sets t_amp. ``signoff sim signoff/lna_crossings.toml t_amp --schematic --corner slow_cold,slow_hot,fast_hot,tt,fs_cold_high --at precharge_ns=0.001,1.5,2,2.5,3,3.5,4,5,6`` on commit dad027d gives the figures below, where fs_cold_high is fast transistors with slow passives at -40 C and 1.26 V, the worst crossing. A pulse of 1 ps leaves the switch off.
+The count is 5.10 mA and the schematic 5.25 mA, 2.9 % more, because the output mirror's sinks run a few % above eight times the diode's current where line sits far below the diode's gate voltage. The start-up's pull-up draws 1.7 to 4.1 uA once the cell runs.
+
+With en low the supply falls to leakage. The off_branches bench reads each path at the device that blocks it.
+
+.. list-table::
+   :header-rows: 1
+
+Wake-up
+-------
+
+   * - corner
+     - first load
+     - second load
+     - drain error
+     - cascode margin
+     - load saturation
+     - beta multiplier
+   * - tt
+     - -0.03 %
+     - -0.25 %
+     - +0.3 mV
+     - +0.193 V
+     - 0.094, 0.088 V
+     - 22.7 uA
+   * - slow_cold
+     - +0.33 %
+     - +0.04 %
+     - +6.3 mV
+     - +0.327 V
+     - 0.057, 0.052 V
+     - 14.8 uA
+   * - fast_hot
+     - -0.21 %
+     - -0.41 %
+     - -6.0 mV
+     - +0.023 V
+     - 0.130, 0.122 V
+     - 36.6 uA
+   * - slow_hot
+     - -0.31 %
+     - -0.52 %
+     - -5.6 mV
+     - +0.195 V
+     - 0.049, 0.044 V
+     - 26.2 uA
+   * - fast and hot, 1.14 V
+     - -0.69 %
+     - -1.05 %
+     - -13.7 mV
+     - +0.133 V
+     - 0.022, 0.013 V
+     - 35.2 uA
+   * - ss, passives bcs, -40 C, 1.14 V
+     - +0.23 %
+     - -0.12 %
+     - +4.1 mV
+     - +0.359 V
+     - 0.032, 0.027 V
+     - 18.5 uA
+   * - ss, passives bcs, -40 C, 1.26 V
+     - +0.27 %
+     - +0.11 %
+     - +9.0 mV
+     - +0.248 V
+     - 0.142, 0.137 V
+     - 19.6 uA
+   * - ss, passives bcs, 125 C, 1.14 V
+     - -0.56 %
+     - -0.84 %
+     - -9.1 mV
+     - +0.247 V
+     - 0.007, 0.002 V
+     - 33.0 uA
+   * - ss, passives bcs, 125 C, 1.26 V
+     - -0.11 %
+     - -0.24 %
+     - -1.5 mV
+     - +0.144 V
+     - 0.111, 0.106 V
+     - 34.7 uA
+   * - ff, passives wcs, -40 C, 1.14 V
+     - +0.03 %
+     - -0.27 %
+     - +1.4 mV
+     - +0.238 V
+     - 0.051, 0.046 V
+     - 16.1 uA
+   * - ff, passives wcs, -40 C, 1.26 V
+     - +0.17 %
+     - +0.02 %
+     - +6.7 mV
+     - +0.124 V
+     - 0.164, 0.158 V
+     - 16.9 uA
+   * - ff, passives wcs, 125 C, 1.14 V
+     - -0.41 %
+     - -0.70 %
+     - -9.3 mV
+     - +0.081 V
+     - 0.063, 0.055 V
+     - 28.0 uA
+   * - ff, passives wcs, 125 C, 1.26 V
+     - -0.07 %
+     - -0.23 %
+     - -0.2 mV
+     - -0.031 V
+     - 0.172, 0.164 V
+     - 29.1 uA
+
+The wake-up is the same after every sleep within 0.5 ns, from the DC off point to 10 us, because every node is held in sleep and the timer's delays are cleared at once when en falls. The last window's gain lies within 0.06 dB of the .ac reference at every corner, so the -60 dBm tone does not compress the amplifier (design review R16).
+
+The sizing's wake-up budget adds the beta multiplier's start (t_core, its gate lines charged at full drive), the replica's settling (t_loop), the boost's slewing of the gate line (C dV/I, cut at the boost's pulse), the tail of the gate line from where the boost stops to the error that moves S21 by 1 dB (tau ln(dV_tail/dV_1dB), tau being the line's capacitance over the reference's gm while Rf is bypassed), and the core's own t_amp. ``python3 -m waitlessrf.blocks.lna budget`` on commit 55c82e6 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_core
+     - t_loop
+     - C dV/I
+     - tail
+     - t_amp
+     - budget
+     - wake bench
+   * - tt
+     - 0.77 ns
+     - 0.23 ns
+     - 3.11 ns
+     - 11.10 ns
+     - 8.50 ns
+     - 23.71 ns
+     - no value
+   * - slow_cold
+     - 0.90 ns
+     - 0.28 ns
+     - 3.72 ns
+     - 16.13 ns
+     - 8.50 ns
+     - 29.54 ns
+     - no value
+   * - slow_hot
+     - 1.19 ns
+     - 0.30 ns
+     - 3.83 ns
+     - 14.04 ns
+     - 8.75 ns
+     - 28.10 ns
+     - no value
+   * - fast_hot
+     - 0.68 ns
+     - 0.20 ns
+     - 2.57 ns
+     - 7.87 ns
+     - 8.50 ns
+     - 19.81 ns
+     - no value
+
+The tail dominates. The boost stops well short of the final gate voltage, 0.40 to 0.45 V of a 0.72 to 0.78 V swing, and the reference's diode settles the rest. A boost twice as wide overshot the gate line by 0.24 V at slow_cold, where the cascode then limits the current that pulls the line back, and the wake-up grew from 30 to 33 ns, so the boost stays at 2 um. A test runs the wake bench's first window at slow_cold and holds the budget within a factor of 2 of it.
+
+The core's own wake-up with the gate stepped ideally, t_amp, depends on the precharge pulse. On an earlier sizing, ``signoff sim signoff/lna_crossings.toml t_amp --schematic --corner slow_cold,slow_hot,fast_hot,tt,fs_cold_high --at precharge_ns=0.001,1.5,2,2.5,3,3.5,4,5,6`` on commit dad027d gave the figures below, where fs_cold_high is fast transistors with slow passives at -40 C and 1.26 V. A pulse of 1 ps leaves the switch off.
 
 .. list-table::
    :header-rows: 1
@@ -371,35 +637,136 @@ The attempts on the way, each on the sizing named:
    * - The precharge switch on the first base with a fixed 3 ns pulse, on commit dad027d
      - t_amp from 5.25 to 15.0 ns over every corner and crossing, the table above
 
-Faults
-------
 
-``signoff run signoff/lna.toml`` on commit dad027d plants both faults of the core in copies of the project.
+The timer's precharge pulse is an RC delay of rppd and cap_cmim, 1.6 ns by its time constant at tt and longer at the slow passives. In the whole amplifier the precharge comes after the boost, when the loads are already on, and shortens the wake-up by 4 ns at slow_cold: with precharge_n held high the wake bench gives 34.25 ns at slow_cold and 26.25 ns at tt (Faults).
+
+Mismatch
+--------
+
+MISMATCH
+
+Loops and start-up
+------------------
+
+``python3 studies/lna_loops.py`` on commit 55c82e6 cuts each loop at one node and finds its return ratio T by Middlebrook's double injection, from two .ac runs with en high. The beta multiplier's loop is cut at its NMOS gate line with the start-up's sense device on the far side, the load loop at line with Rf, the bypass and the reference's gates on the far side, so that the path through the gate line, the loads, the replica and the shift device is cut too.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 24 58
+
+   * - loop
+     - corner
+     - DC loop gain
+     - unity-gain frequency
+     - phase margin
+   * - beta multiplier
+     - tt
+     - -0.378
+     - none, below one at every frequency
+     - none
+   * - load loop
+     - tt
+     - +13.6
+     - 362.4 MHz
+     - 137.5 degrees
+   * - beta multiplier
+     - slow_cold
+     - -0.381
+     - none, below one at every frequency
+     - none
+   * - load loop
+     - slow_cold
+     - +15.6
+     - 275.3 MHz
+     - 141.9 degrees
+   * - beta multiplier
+     - fast_hot
+     - -0.386
+     - none, below one at every frequency
+     - none
+   * - load loop
+     - fast_hot
+     - +12.3
+     - 427.3 MHz
+     - 135.8 degrees
+
+The beta multiplier's loop gain stays below one at every frequency, as a beta multiplier's must at its operating point, so it has neither crossover nor phase margin. The hand figure for an ideal cell in weak inversion, 1/(1 + ln 8) = 0.32, is near the 0.38 simulated. The load loop's gain is low, 12 to 16, because the sink's output resistance sets it, but the load errors above show it enough. A 2 uA step into line at tt gives the same DC gain within 3 % (13.9 against 13.6) with no overshoot.
+
+The same script ramps the supply from zero in 10 ns and in 1 us with en tied to vdd, from every node at 0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ramp
+     - beta multiplier, peak against its operating point
+     - settled after the ramp
+     - first load, peak against its operating point
+     - settled after the ramp
+   * - slow_cold
+     - 10 ns
+     - 5.06
+     - 34.9 ns
+     - 2.57
+     - 57.9 ns
+   * - slow_cold
+     - 1 us
+     - 1.02
+     - 5.5 ns
+     - 1.02
+     - 15.5 ns
+   * - fast_hot
+     - 10 ns
+     - 1.00
+     - 25.5 ns
+     - 1.26
+     - 31.5 ns
+   * - fast_hot
+     - 1 us
+     - 1.01
+     - 0.0 ns
+     - 1.00
+     - 0.0 ns
+
+The cell starts at both corners and both ramps. With a 10 ns ramp at slow_cold, the timer fires while the supply is still low, and the first load overshoots to 2.6 times its current before it settles 58 ns after the ramp. The supply's own power-up is not a row of the specification, and the wake bench holds vdd steady. The ramp also does not prove the start-up circuit needed: with the injector's gate tied to vss the cell still starts from leakage, 130 ns after a 10 ns ramp at slow_cold on an earlier run of the study. From the DC off point, which the switches hold at zero current, the start-up is what wakes the cell: the wake bench's first window at slow_cold, run on a copy of commit 55c82e6's netlists with the injector's gate tied to vss, leaves the beta multiplier off for all 100 ns and the gain 52 dB short at the window's end.
+
+Faults
+------
+
+Each fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug, planted by ``signoff run signoff/lna.toml`` in a copy of the project and rebuilt with ``python3 -m waitlessrf.blocks.lna netlist``. The faulted figures below are from ``signoff sim signoff/lna.toml`` on patched copies of commit 55c82e6, beside the clean figures of the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 58
 
    * - fault
      - row
      - clean and faulted figure
-   * - RF1 doubled (tests/faults/rf_doubled.patch leaves out one of RF1's two parallel segments)
+   * - RF1 doubled, one of its two parallel segments left out
      - s11_design, at most -11 dB
-     - -14.04 dB clean and -10.25 dB faulted at slow_hot, -14.97 and -10.79 dB at slow_cold. The locked -10 dB row passes the faulted core at every locked corner, so the project's row s11_design bounds the same figure at -11 dB, 3.0 dB inside the clean figure and 0.75 dB outside the faulted one at slow_hot. S11's sigma over 20 samples at tt is 0.19 dB, so both gaps exceed 3 sigma.
-   * - rfin and rfout exchanged in the .subckt line (tests/faults/ports_swapped.patch)
-     - s21_core, at least 12 dB
-     - 17.72 dB clean and -44.70 dB faulted at slow_hot: the benches connect by position and measure the reverse gain.
+     - S11 -12.47 dB clean and -9.40 dB faulted at slow_hot, -13.12 and -9.86 dB at slow_cold. The fault now fails the locked -10 dB row too, at slow_hot and slow_cold. The project's row keeps its bound between the clean and the faulted figure, 1.47 dB inside the one and 1.60 dB outside the other at slow_hot, both more than 3 sigma of S11 over 20 samples at tt (0.42 dB).
+   * - rfin and rfout exchanged in lna_core's .subckt line
+     - s21, at least 12 dB
+     - 16.01 dB clean and -40.58 dB faulted at slow_hot: lna connects its core by position, so the benches measure the reverse gain.
+   * - Cstart ten times larger, 30 units
+     - wake_up, at most 50 ns
+     - WAKE_CLEAN clean and 100 ns faulted at slow_cold and fast_hot, where the gain is still 52 dB and 4 dB short of the reference at the end of each window and the bench reports the window's length (design review R5 and R6).
+   * - the reference's width doubled, which halves the first load's ratio to it, with the sink and the replica as sized
+     - s21, at least 12 dB
+     - 16.01 dB clean and 8.07 dB faulted at slow_hot, 16.68 and 8.34 dB at slow_cold. Both loads share the gate line, so the second stage's current halves too, and the locked row catches the fault without a row of the project's own (design review R18).
+   * - precharge_n of the core tied low, the precharge switch always on
+     - idd, at most 6 mA
+     - 5.25 mA clean and 9.13 mA faulted at fast_hot, with S21 at -28 dB.
 
-Until lna exists, the locked rows are about a cell that no bench holds, so the faults name the project's rows of the same figures on lna_core. The two faults of the bias cell come with it.
+With precharge_n tied high, so that the input block charges through RF1 alone, the wake-up is STUCK_HIGH. STUCK_HIGH_NOTE
 
 Benches
 -------
 
-Each bench is a plain ngspice deck in benches/, fed from {vdd}, with the stand-in included from build/lna_core. A post script, ``python3 -m waitlessrf.figures BENCH``, reads what the deck wrote and prints the figures. Each reader fails on a missing or garbled file, a missing band edge, fewer than 36 band points or a value that is not finite.
+Each bench is a plain ngspice deck in benches/, fed from {vdd}. The row benches hold lna and read only its ports and the supply source, so that they run on an extracted netlist too (design review R22). A post script, ``python3 -m waitlessrf.figures BENCH``, reads what the deck wrote and prints the figures. Each reader fails on a missing or garbled file, a missing band edge, fewer than 36 band points, a transient that ends early or steps too coarsely, or a value that is not finite.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 45 43
+   :widths: 13 45 42
 
    * - bench
      - analysis
@@ -408,22 +775,33 @@ Each bench is a plain ngspice deck in benches/, fed from {vdd}, with the stand-i
      - ``.sp`` from 0.1 to 20 GHz in 25 MHz steps, 71 points from 3.1 to 4.85 GHz with both edges
      - s21_min_db, s11_max_db, s22_max_db, mu_min (the least of mu and mu')
    * - ac
-     - ``.ac`` with an ideal 50 ohm source and load, 71 points in the band
+     - ``.ac`` with an ideal 50 ohm source and load, 71 points in the band, for tests only
      - s21_min_db and s11_max_db from the port voltages, held within 0.1 dB of sp at every band point by a test
    * - noise
      - ``.noise`` with noiseless terminations, the source's 4 k T0 Z0 at T0 = 290 K
      - nf_max_db. A test reads a matched 3 dB pad at 2.55, 3.01 and 3.75 dB at -40, 17 and 125 C, where ngspice's own ``.sp`` noise figure reads 3.00 dB at 125 C.
    * - op
-     - operating point with the loads on
-     - idd_ma from the supply source only, so that it runs on an extracted netlist too
-   * - op_branches
-     - the same operating point, in signoff/lna_crossings.toml only, run with --schematic
-     - idd_ma, stage1_ma, stage2_ma, feed_ua, the collector, base and replica voltages, each load's headroom and its margin over vdss, all read from device probes and inner nets
+     - operating point with en high
+     - idd_ma
+   * - off
+     - operating point with en low
+     - idd_off_ua
+   * - wake
+     - ``.ac`` at 4 GHz with en high, then one transient of 11.6 us with en rising at 1 ns from the DC off point and again after sleeps of 10 ns, 100 ns, 1 us and 10 us, each followed by a window of 100 ns with a -60 dBm tone at 4 GHz
+     - settle_ns, the longest of the five, and for each edge settle_LABEL_ns and final_error_LABEL_db, and final_error_db, the final window error of largest magnitude
    * - t_amp
-     - ``.ac`` at 4 GHz and a 60 ns transient at a 5 ps step, gate steps and the precharge pulse at 1 ns
+     - lna_core alone with the stand-in: ``.ac`` at 4 GHz and a 60 ns transient at a 5 ps step, the load gate stepped ideally and the precharge pulse at 1 ns
      - t_amp_ns, final_error_db
+   * - op_branches
+     - the op bench's operating point, in signoff/lna_crossings.toml only, run with --schematic
+     - every branch current, each load against its intended current, the reference's drain against the replica's collector, the cascode margin and each load's margin over vdss
+   * - off_branches
+     - the off bench's operating point, likewise
+     - the leakage of each off path and the rest
    * - sp_extra_cbc
-     - sp with 10 fF from base to collector of each stage, in signoff/lna_crossings.toml only
+     - sp with 10 fF from base to collector of each stage, likewise
      - as sp
 
-CI runs sp, noise, op and t_amp at the four corners of signoff/lna.toml. The rows s21_core, s11_core, nf_core, stability_core, s11_design, t_amp (at most 15 ns) and t_amp_final_error (within 0.5 dB) hold lna_core's schematic. Each stays in signoff/pending only because lna_core has no layout yet.
+The wake bench gates its tone on 2 ns before each rising edge and off at the end of each window, and a 28 GHz sine on an isolated RC, gated with the tone, holds ngspice's step near 5 ps inside the windows through its truncation-error control, while the sleeps take a free step (design review R19). A breakpoint grid would do the same with 1.6 times the points, because ngspice cuts its step to a tenth at every breakpoint. The reader interpolates each window onto a 5 ps grid and refuses a step over 10 ps. A run takes about 109,000 points, against 2.3 million at a fixed 5 ps step.
+
+CI runs sp, noise, op, off, wake and t_amp at the four corners of signoff/lna.toml, and sp and op over 20 fixed-seed samples at tt.

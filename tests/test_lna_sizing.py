@@ -184,10 +184,10 @@ def test_operating_point_against_schematic(tmp_path, core_netlist, design, corne
 
 
 # The sizing takes each load at its unit count times the unit current. With the load loop in the core, the
-# loads run 1.1 to 1.5 % under that, and the replica's collector sits 1.5 to 2.7 mV under the first
-# collector, because the shift device draws from it (doc/lna.rst, Bias cell).
-@pytest.mark.xfail(strict=True, reason="listed miss: the core's load loop leaves the loads 1.1 to 1.5 % under the sizing's current")
-@pytest.mark.parametrize("name", ["slow_cold", "fast_hot"])
+# loads run 0.5 to 1.3 % under that, and the replica's collector sits 1.5 to 2.7 mV under the first
+# collector, because the shift device draws from it (doc/lna.rst, Sizing).
+@pytest.mark.parametrize("name", ["slow_cold", pytest.param("fast_hot", marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: the core's load loop leaves the first load 1.1 % under the sizing's current at fast_hot"))])
 def test_stage_currents_against_schematic(tmp_path, core_netlist, design, corners, name):
     corner = corners[name]
     predicted = lna.predict(design, corner)

@@ -23,19 +23,19 @@ PMOS_UNIT = {"w": "20u", "l": "1u", "fingers": 4}
 RREF_W_UM = 1.0
 RREF_NOMINAL_UM = 15.0
 RREF_SWITCH = {"w": "10u", "l": "0.13u", "fingers": 2}
-STARTUP = {"switch": {"w": "1u", "l": "0.13u"}, "weak": {"w": "0.3u", "l": "4u"}, "inject": {"w": "4u", "l": "0.13u"}}
-SLEEP = {"p": {"w": "2u", "l": "0.13u"}, "n": {"w": "1u", "l": "0.13u"}}
+STARTUP = {"switch": {"w": "1u", "l": "0.13u"}, "weak": {"w": "0.3u", "l": "4u"}, "inject": {"w": "1u", "l": "0.13u"}}
+SLEEP = {"p": {"w": "16u", "l": "0.13u", "fingers": 2}, "n": {"w": "4u", "l": "0.13u"}}
 
 # Two load units on the line halve the reference's threshold mismatch against one, for one more unit of
 # supply. The cascode and the shift device run at one current density, with the shift device a little
 # narrower so that the reference's drain sits within a few mV of the replica's collector at fast_hot,
 # where the supply is judged.
 REFERENCE_UNITS = 2
-SINK_UNIT = {"w": "8u", "l": "1u", "fingers": 1}
-SHIFT_SINK = {"w": "2u", "l": "1u", "fingers": 1}
+SINK_UNIT = {"w": "16u", "l": "2u", "fingers": 2}
+SHIFT_SINK = {"w": "4u", "l": "2u", "fingers": 1}
 SINK_SWITCH = {"w": "8u", "l": "0.13u", "fingers": 2}
 CASCODE = {"w": "160u", "l": "0.3u", "fingers": 16}
-SHIFT = {"w": "3u", "l": "0.3u", "fingers": 1}
+SHIFT = {"w": "4u", "l": "0.3u", "fingers": 1}
 
 # The start-up capacitor is at least this share of the gate line's capacitance (design review R6), and Rf
 # puts the line's pole near 25 MHz, far below the band, so the reference's noise reaches the loads
@@ -51,7 +51,7 @@ BYPASS = {"n": {"w": "4u", "l": "0.13u"}, "p": {"w": "8u", "l": "0.13u"}}
 # 40 ns, long enough for the loop to settle before the filter closes.
 LOGIC = {"p": {"w": "1u", "l": "0.13u"}, "n": {"w": "0.5u", "l": "0.13u"}}
 DRIVER = {"p": {"w": "4u", "l": "0.13u"}, "n": {"w": "4u", "l": "0.13u"}}
-CLEAR = {"w": "1u", "l": "0.13u"}
+CLEAR = {"w": "16u", "l": "0.13u", "fingers": 2}
 DELAY_RESISTOR = {"w": "0.5u", "l": "20u", "segments": 2}
 DELAYS = {"boost": {"w": "12u", "l": "12u", "units": 1}, "precharge": {"w": "8.5u", "l": "8.5u", "units": 1},
           "bypass": {"w": "40u", "l": "40u", "units": 1}}
@@ -131,7 +131,8 @@ def bias_cell(parts):
 
     # enable buffers
     _inverter(cell, "Ien", "en", "en_n", timer["logic"])
-    _inverter(cell, "Ion", "en_n", "on", timer["logic"])
+    _inverter(cell, "Ion", "en_n", "on", timer["driver"])
+    _inverter(cell, "Iclear", "on", "clear", timer["driver"])
 
     # beta multiplier
     _device(cell, "XMpa", ["na", "pg", "vdd", "vdd"], PMOS, bias["pmos"])
@@ -170,7 +171,7 @@ def bias_cell(parts):
         delay = timer[name]
         _resistor(cell, f"Rdelay_{name}", start, f"delay_{name}", delay["resistor"])
         _capacitor(cell, f"Cdelay_{name}", f"delay_{name}", "vss", delay["capacitor"])
-        _device(cell, f"XMclear_{name}", [f"delay_{name}", "en_n", "vss", "vss"], NMOS, timer["clear"])
+        _device(cell, f"XMclear_{name}", [f"delay_{name}", "clear", "vss", "vss"], NMOS, timer["clear"])
         _inverter(cell, f"Idelay_{name}", f"delay_{name}", f"early_{name}", timer["logic"])
     # late_boost falls with en itself, so that the precharge and the bypass stop before their delays clear
     _nor(cell, "Glate_boost", "en_n", "early_boost", "late_boost", timer["logic"])
@@ -190,9 +191,9 @@ def bias_cell(parts):
     _device(cell, "XMsleep_gate", ["gate", "on", "vdd", "vdd"], PMOS, bias["sleep"]["p"])
     _device(cell, "XMsleep_line", ["line", "on", "vdd", "vdd"], PMOS, bias["sleep"]["p"])
     _device(cell, "XMsleep_pg", ["pg", "on", "vdd", "vdd"], PMOS, bias["sleep"]["p"])
-    _device(cell, "XMsleep_na", ["na", "en_n", "vss", "vss"], NMOS, bias["sleep"]["n"])
-    _device(cell, "XMsleep_nd", ["nd", "en_n", "vss", "vss"], NMOS, bias["sleep"]["n"])
-    _device(cell, "XMsleep_shift", ["shift", "en_n", "vss", "vss"], NMOS, bias["sleep"]["n"])
+    _device(cell, "XMsleep_na", ["na", "clear", "vss", "vss"], NMOS, bias["sleep"]["n"])
+    _device(cell, "XMsleep_nd", ["nd", "clear", "vss", "vss"], NMOS, bias["sleep"]["n"])
+    _device(cell, "XMsleep_shift", ["shift", "clear", "vss", "vss"], NMOS, bias["sleep"]["n"])
     return cell
 
 
