@@ -145,7 +145,7 @@ The plan moved to a cascade of two shunt-feedback stages after a schematic study
 The load loop and the bias cell
 -------------------------------
 
-The second review's cases R12 to R15 (the plan's review, Load loop and bias cell) put rules on the bias cell and the load loop. The table gives what the design does about each and the run that covers it. The figures are from ``signoff sim signoff/lna_crossings.toml sp noise op off op_branches off_branches t_amp sp_extra_cbc --schematic`` and ``python3 -m waitlessrf.blocks.lna budget``, both on commit 55c82e6.
+The second review's cases R12 to R15 (the plan's review, Load loop and bias cell) put rules on the bias cell and the load loop. The table gives what the design does about each and the run that covers it. The figures are from ``signoff sim signoff/lna_crossings.toml sp noise op off op_branches off_branches t_amp sp_extra_cbc --schematic`` and ``python3 -m waitlessrf.blocks.lna budget``, both on commit 4d9aebf.
 
 .. list-table::
    :header-rows: 1
@@ -159,23 +159,67 @@ The second review's cases R12 to R15 (the plan's review, Load loop and bias cell
    * - R12
      - The reference copy and the replica feed each draw a share of the load current that the supply count left out, and with the bias branches fast_hot reached 6.00 to 6.06 mA.
      - high
-     - The sizing code counts the two reference units, the replica feed, both beta multiplier branches, the output branch and the shift sink, each at the bias cell's own corner scale, and sizes the core for 5.4 mA with 4 % of mismatch at fast_hot. It counts 5.10 mA at fast_hot, where the schematic draws 5.25 mA. The 2.9 % between them is the output mirror's systematic error, which the op_branches bench shows as the sink's current against eight times the output branch's.
+     - The sizing code counts the two reference units, the replica feed, both beta multiplier branches, the output branch and the shift sink, each at the bias cell's own corner scale, and sizes the core for 5.4 mA with 4 % of mismatch at fast_hot. It counts 5.07 mA at fast_hot, where the schematic draws 5.23 mA. The 3.1 % between them is the output mirror's systematic error, which the op_branches bench shows as the sink's current against eight times the output branch's.
      - The test test_supply_against_schematic holds the count within 5 % of the op bench at fast_hot and slow_cold, and the op bench reads idd at every corner and crossing.
    * - R13
      - The load mirror alone takes 2.7 % of the 4 % 3-sigma budget, and a beta multiplier large enough for the rest carries about 3 pF of gate, which slows the start.
      - high
-     - Not met. The sizing code prints each mirror's share from the kit's mismatch coefficients and the simulated sensitivity of the first load current to every device. At tt the load mirror takes 1.88 %, the output mirror 4.93 % and the beta multiplier 3.75 %, 6.47 % in all, and at slow_cold 9.27 %. An output mirror of four times the gate area cut its share by half but slowed the wake-up at slow_cold from 30 to 40 ns, because its gate line settles through one weak diode, so the smaller mirror stays and the budget is listed as missed.
+     - Not met. The sizing code prints each mirror's share from the kit's mismatch coefficients and the simulated sensitivity of the first load current to every device. After the review of the bias cell, the output mirror has four times the gate area and the start-up is gentler. At tt the load mirror takes 1.90 %, the output mirror 2.55 % and the beta multiplier 3.83 %, 4.98 % in all, and at slow_cold 7.04 %. A larger beta multiplier would slow its start, so the budget is listed as missed.
      - ``python3 -m waitlessrf.blocks.lna budget``, the 20-sample run in CI and the 300-sample runs at tt and slow_cold in doc/lna.rst.
    * - R14
      - In sleep the load PMOS leaks with the whole supply across it, and an unstacked sink or boost on the pulled-up gate line adds about 0.8 uA.
      - medium
-     - The sinks, the shift sink and the boost each pass an NMOS switch that is off in sleep, and the beta multiplier's resistor and the start-up's sense device have one too. The supply with en low is 0.78 uA at fast_hot, of which the loads leak 0.32 uA, the precharge switch 0.11 uA and the sinks 0.07 uA.
+     - The sinks, the shift sink and the boost each pass an NMOS switch that is off in sleep, and the beta multiplier's resistor and the start-up's sense device have one too. The supply with en low is 0.85 uA at fast_hot, of which the loads leak 0.32 uA and the precharge switch 0.11 uA.
      - The off bench at every corner and crossing, and off_branches for each path, with a test that the paths add up to the off bench's current.
    * - R15
      - The cascode's margin Vsg_ref - (vdd - Vc) - Vdsat is near zero at fast_hot, so a rule that the cascode stays saturated cannot hold.
      - low
-     - The shift device, a copy of the cascode at the same current density, is diode-connected from the replica's collector, so the cascode's gate follows that collector and works in triode where it must. The margin is 0.023 V at fast_hot and -0.031 V at fast transistors with slow passives at 125 C and 1.26 V, where the cascode is in triode. The reference's drain stays within 13.7 mV of the replica's collector and each load within 1.1 % of its intended current at every corner and crossing.
+     - The shift device, a copy of the cascode at the same current density, is diode-connected from the replica's collector, so the cascode's gate follows that collector and works in triode where it must. The margin is 0.023 V at fast_hot and -0.033 V at fast transistors with slow passives at 125 C and 1.26 V, where the cascode is in triode. The reference's drain stays within 10.7 mV of the replica's collector and each load within 0.7 % of its intended current at every corner and crossing.
      - op_branches prints the margin, the drain error and each load's error at every corner and crossing, and the loop study in doc/lna.rst includes fast_hot.
+
+Cases from a review of the bias cell as designed
+------------------------------------------------
+
+A reviewer with no part in the design received the requirements, the plan, the schematic netlists of commit 55c82e6 and its bench decks, and worked the cases below with decks of its own and hand calculation. The design was changed after the review where the table says so, and the figures in the last column are from the changed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 7 33 24
+
+   * - failing case
+     - severity
+     - fix or the reason for none
+     - test or run
+   * - The first load current's 3-sigma spread over 300 samples is 8.3 % at slow_cold and 5.9 % at tt, against the plan's 4 %. The output mirror's single diode of 8/1 um takes the largest share, 2.3 % at one sigma at slow_cold.
+     - high
+     - The output mirror's units now have four times the gate area at the same current density, which halves its share, and a gentler start-up keeps the larger gate line from slowing the wake-up past 35 ns. The spread still misses 4 %, now 5.0 % at tt and 6.9 % at slow_cold over 300 samples, and stays listed.
+     - The 300-sample runs at tt, slow_cold and slow_hot in doc/lna.rst (Mismatch), and ``python3 -m waitlessrf.blocks.lna budget``.
+   * - After steady operation, a sleep of 0.5 to 5 ns leaves the bypass timer's 2.4 pF charged, because its 1 um clear switch needs 5 to 7 ns. The boost then fires in full with Rf in circuit, overshoots the gate line, and the wake-up at slow_cold reaches 39 to 47 ns, 48 ns for two short sleeps in a row. No bench applies a sleep under 10 ns.
+     - medium
+     - The clear switches are 16 um, driven from a buffer of their own, and the sleep switches on gate, line and the PMOS gate line 16 um, so the cell resets within about 1 ns of en falling. After a 2 ns sleep from steady operation the wake-up at slow_cold is 28.5 ns on the changed design against 47.0 ns before.
+     - ``python3 studies/lna_short_sleep.py`` at slow_cold, tt and fast_hot after sleeps of 0.5 to 5 ns, in doc/lna.rst (Wake-up).
+   * - The wake bench takes about 109,000 points a corner at about 3.5 ms a point, and four corners with the Cstart fault take most of the 17 minutes that the CI budget gives lna.
+     - medium
+     - The CI run is measured and given in the closing note of this work. The rates after extraction are still to be measured (unbuilt:study:ci_rates).
+     - .ci/run on 2 cores.
+   * - The supply at fast_hot is 5.25 mA, 5.45 mA with 3 sigma, and 4 of 300 samples pass 5.4 mA.
+     - low
+     - The 6 mA row holds with more than 0.5 mA. The smaller spread of the first case lowers the 3-sigma figure.
+     - The op bench at every corner, the 20-sample CI run and the 300-sample runs.
+   * - At fast transistors, -40 C and 1.26 V the boost ends 120 mV beyond the final gate voltage, so it does not stop short there. The wake-up is still 22.2 ns.
+     - low
+     - None. The reference's diode pulls the line back with Rf bypassed, and the crossing meets the row with wide margin.
+     - The wake bench at every crossing in doc/lna.rst.
+   * - One of 300 samples at slow_hot (seed 11) found no DC solution.
+     - low
+     - Not fixed. CI samples tt, where seeds 1 to 20 converge, and a failed run fails CI rather than passing. The 300-sample runs on the changed design are in doc/lna.rst.
+     - The 20-sample CI run and the 300-sample runs.
+   * - The shift sink leaves saturation by 13 to 21 mV at the hot corners.
+     - low
+     - The shift sink now has four times the gate area at the same density. The reference's drain stays within 11 mV of the replica's collector at every corner and crossing.
+     - op_branches at every corner and crossing.
+
+The reviewer also found, and the table above does not repeat: the wake bench's five edges at the four corners settle in 22.5 to 29.6 ns with the final error within 0.05 dB, the Cstart fault leaves the gain 4 dB short after 100 ns at fast_hot, the off current is 0.776 uA at fast_hot, the supply by hand matches the run, the loop's current steps show no overshoot, and the timer runs boost, precharge and bypass in order without overlap. The start-up's pull-up draws 1.7 to 4.1 uA while the cell runs, although the plan says the start-up draws none; that current is counted in idd.
 
 Cases from a review of the core as sized
 ----------------------------------------
@@ -196,21 +240,21 @@ A reviewer with no part in the design received the requirements, the plan and a 
      - sp and noise with the extracted primitives at every corner and crossing before layout, listed in signoff/pending under unbuilt:layout:lna_core.
    * - The precharge switch pulls the first base toward vdd, so a long pulse overshoots it by about 0.1 V, saturates the first stage and drives the second base below ground. t_amp stays within 15 ns only for pulses of about 2 to 6.5 ns.
      - medium
-     - The pulse's range is measured on the final sizing (doc/lna.rst, Wake-up of the core). The bias cell's timer must hold its pulse inside that range at every corner, or precharge to a set level such as a follower of the replica's base.
-     - ``signoff sim signoff/lna_crossings.toml t_amp --schematic --at precharge_ns=...``, and the wake bench with the timer's shortest and longest pulse.
+     - The bias cell's timer starts the precharge after the boost, when the loads are already on, and its RC pulse is longer at the slow passives. The wake bench meets the row at every corner and crossing with it (doc/lna.rst, Wake-up).
+     - The wake bench at every corner and crossing.
    * - With precharge_n stuck high, t_amp is 28 ns at slow_cold and wake_up about 63 ns with the bias cell's 35 ns. Stuck low, the core draws 9.27 mA at fast_hot and S21 is -29.6 dB.
      - medium
-     - None in the core. The benches drive precharge_n as the bias cell will.
-     - Fault entries for both, which must fail wake_up and idd, with the bias cell (unbuilt:fault:precharge_stuck).
+     - None in the core. Stuck low, the fault entry precharge_stuck_low fails idd. Stuck high, the whole amplifier wakes within the row, because the precharge now shortens the wake-up by a few ns only, so that fault is a listed miss.
+     - The fault entry precharge_stuck_low, and the stuck-high run in doc/lna.rst (Faults), listed in signoff/pending.
    * - One reference unit a gate line gives a 3 sigma load current spread of 4.3 % for stage 1 and 4.5 % for stage 2 at slow_cold, beyond the whole 4 % budget.
      - medium
-     - The bias cell's sizing sets each mirror's share of the budget (R13) and gives the references more area.
-     - The 300-sample op runs at tt and slow_cold (unbuilt:study:mismatch_300).
+     - Two reference units. The sizing prints each mirror's share, and the load mirror takes 1.90 % at tt and 2.55 % at slow_cold. The whole spread still misses 4 % (R13).
+     - The 300-sample runs at tt, slow_cold and slow_hot in doc/lna.rst (Mismatch).
    * - The kit's 10 % HBT area sigma in a small second stage gives an S21 sigma of 0.20 dB at tt, 0.6 dB at 3 sigma, which no budget counts.
      - low
-     - The final sizing has five units in stage 2. S21's sigma over 20 samples at tt on commit dad027d is 0.14 dB for the whole core. The S21 margin of 1.7 dB at slow_hot holds it.
-     - The 300-sample sp run at slow_hot with the bias cell.
+     - The final sizing has seven amplifying units in stage 2. S21's sigma over 20 samples at tt is 0.20 dB for the whole amplifier with its bias cell, and the S21 margin of 4.2 dB at slow_hot holds it.
+     - The 300-sample sp runs at tt, slow_cold and slow_hot in doc/lna.rst (Mismatch).
    * - The supply count left only 55 uA for the beta multiplier at fast_hot.
      - low
-     - The sizing counts both the reference copy and the replica feed and three bias branches of 50 uA at tt, 0.22 mA at fast_hot. A second load loop would add 0.17 mA, which the bias cell's sizing must count.
-     - The branch currents of benches/op_branches.sp against the sizing, within 5 %, with the bias cell.
+     - The sizing counts every branch of the bias cell at its own corner scale. The second load shares the gate line within 0.7 % of its intended current, so no second loop is added.
+     - The test test_supply_against_schematic, within 5 % of the op bench at fast_hot and slow_cold.

@@ -94,7 +94,7 @@ The parts below are those of blocks/lna.toml, with their values from the kit's t
      - 2 units of the first load's geometry, gate on line
    * - cascode and shift device
      - kit sg13_lv_pmos
-     - 16 fingers of 10 um and 1 finger of 3 um, L 0.3 um
+     - 16 fingers of 10 um and 1 finger of 4 um, L 0.3 um
    * - input block
      - cap_array lna_core_input
      - 16 cap_cmim units of 25 by 25 um, 15.06 pF, bottom plate on rfin
@@ -125,21 +125,21 @@ lna_bias holds a beta multiplier, its start-up, an output mirror that sinks the 
    * - part
      - function and size
    * - beta multiplier
-     - NMOS 20/1 um and eight copies of it with Rref, one rppd of 1 by 15.75 um (4.3 kohm at tt), in the source, and a PMOS mirror of 20/1 um. It makes a quarter of the load unit current, 22.7 uA at tt.
+     - NMOS 20/1 um and eight copies of it with Rref, one rppd of 1 by 15.745 um (4.1 kohm at tt), in the source, and a PMOS mirror of 20/1 um. It makes a quarter of the load unit current, 22.7 uA at tt.
    * - start-up
-     - The sense node is held high in sleep and pulled up weakly while en is high, and a copy of the beta multiplier's NMOS pulls it low once the cell conducts. While it is high, a 4 um NMOS pulls the PMOS gate line low. It draws 2.5 to 4 uA once the cell runs.
+     - The sense node is held high in sleep and pulled up weakly while en is high, and a copy of the beta multiplier's NMOS pulls it low once the cell conducts. While it is high, a 1 um NMOS pulls the PMOS gate line low, gently enough that the beta multiplier does not overshoot far. It draws 2.5 to 4 uA once the cell runs.
    * - output mirror
-     - A PMOS copy feeds the current into an NMOS diode of 8/1 um, and eight copies of that diode sink the reference current from line, a half-width copy the shift device's current from shift.
+     - A PMOS copy feeds the current into an NMOS diode of 16/2 um, and eight copies of that diode sink the reference current from line, a quarter-width copy the shift device's current from shift.
    * - filter
      - Rf, one rppd of 1 by 7.125 um (1.9 kohm), from line to gate, and Cstart, three cap_cmim units of 25 by 25 um (2.82 pF), from gate to vdd. Cstart is 84 % of the gate line's capacitance at tt, and the pole lies at 25 MHz.
    * - timer
-     - Three RC delays of rppd and cap_cmim, each cleared at once in sleep. The boost runs about 3 ns from en, the precharge about 2.5 ns after it, and the bypass of Rf about 40 ns from the boost's end.
+     - Three RC delays of rppd and cap_cmim, each cleared in sleep by a 16 um switch on a buffer of its own. The boost runs about 3 ns from en, the precharge about 2.5 ns after it, and the bypass of Rf about 40 ns from the boost's end.
    * - boost
      - A 2 um NMOS in series with an enable switch pulls the gate line for the boost pulse, and stops short of the final gate voltage at every corner.
    * - bypass
      - A transmission gate across Rf lets the reference's diode settle the gate line directly, and opens once the loop has settled.
    * - switches
-     - With en low they pull gate, line and the PMOS gate line to vdd, the NMOS gate lines and shift to vss, the sense node to vdd and the delays to vss, and the precharge input stays high. The sinks, the boost, Rref and the sense device each pass a switch that is off in sleep (design review R14).
+     - With en low, switches of 16 um pull gate, line and the PMOS gate line to vdd, the NMOS gate lines and shift to vss, the sense node to vdd and the delays to vss, and the precharge input stays high. The sinks, the boost, Rref and the sense device each pass a switch that is off in sleep (design review R14).
 
 The beta multiplier's current follows PTAT only in part. Against tt it is 0.649 at slow_cold, 1.155 at slow_hot and 1.611 at fast_hot, where an ideal PTAT current over rppd gives 0.713, 1.185 and 1.445. The sizing code therefore reads the bias cell's own scale at every corner from a simulation of the cell, and sizes the core with it, so the supply at fast_hot holds its target.
 
@@ -189,7 +189,7 @@ The sizing predicts the figures below (``python3 -m waitlessrf.blocks.lna predic
      - 3.04 dB
      - 3.08 dB
 
-With the loop in the core, the loads run 1.1 to 1.5 % under the unit current that the sizing takes, because the reference's drain sits a few mV off the replica's collector and the collector 1.5 to 3 mV under the first collector. The test of the stage currents within 1 % of the sizing is kept as a listed miss.
+With the loop in the core, the loads run 0.5 to 1.3 % under the unit current that the sizing takes, because the reference's drain sits a few mV off the replica's collector and the collector 1.5 to 3 mV under the first collector. The test of the stage currents within 1 % of the sizing fails at fast_hot, where the first load is 1.1 % under, and is kept as a listed miss.
 
 Why two stages
 --------------
@@ -220,19 +220,10 @@ The single stage meets no row but NF. Its S21 equals the 12.15 dB of the plan's 
 Results
 -------
 
-The figures come from ``signoff sim signoff/lna_crossings.toml sp noise op off op_branches off_branches t_amp sp_extra_cbc --schematic`` and ``signoff sim signoff/lna_crossings.toml wake --schematic`` on commit 55c82e6, at the three locked corners, slow_hot and every crossing. Wake-up is the longest settling over the five edges of the wake bench, and core t_amp is lna_core's own with its gate stepped ideally.
+The figures come from ``signoff sim signoff/lna_crossings.toml sp noise op off op_branches off_branches t_amp sp_extra_cbc --schematic`` and ``signoff sim signoff/lna_crossings.toml wake --schematic`` on commit 4d9aebf, at the three locked corners, slow_hot and every crossing. Wake-up is the longest settling over the five edges of the wake bench, and core t_amp is lna_core's own with its gate stepped ideally.
 
 .. list-table::
    :header-rows: 1
-
-Every row of the specification holds on the schematic at every corner and crossing. The least margins are S21 3.99 dB over 12 dB at slow_hot, S11 2.46 dB under -10 dB at slow_hot, NF 0.85 dB under 4 dB at slow_hot, a supply 0.75 mA under 6 mA at fast_hot, 1.22 uA under the 2 uA off limit at fast_hot, mu 0.175 over 1 at fast_hot and a wake-up WAKE. Against the plan's schematic targets, S21 misses 16 dB by 0.01 dB at slow_hot and meets the 15 dB stretch row there, S11 is 0.46 dB under -12 dB and NF 0.05 dB over 3.2 dB at slow_hot, and mu holds 1.1 with 0.075 to spare. The supply at fast_hot is 5.25 mA, 5.46 mA with 4 % of mismatch, 0.06 mA past the 5.4 mA target. Over 20 fixed-seed samples at tt, S21 runs from 19.14 to 19.75 dB (sigma 0.21 dB), S11 from -18.33 to -17.08 dB (sigma 0.42 dB) and the supply from 3.12 to 3.32 mA (sigma 2.1 %).
-
-With 10 fF added between base and collector of each stage (benches/sp_extra_cbc.sp, design review R3), mu least is unchanged, because it is set at 0.1 GHz. The added coupling costs about 1.1 dB of S21, to 14.94 dB at slow_hot, and moves S11 by less than 1.4 dB.
-
-Load loop and supply
---------------------
-
-The branch bench prints each load against its intended current, the unit count times the sink's current over the two reference units, the reference's drain against the replica's collector, the cascode margin Vsg_ref - (vdd - Vc) - Vdsat, and each load's source-drain voltage over the kit's vdss.
 
    * - corner
      - S21 least
@@ -244,164 +235,135 @@ The branch bench prints each load against its intended current, the unit count t
      - wake-up
      - core t_amp
    * - tt
-     - 19.50 dB
-     - -17.86 dB
-     - 2.08 dB
-     - 1.276
-     - 3.24 mA
-     - 0.008 uA
-     - no value
+     - 19.57 dB
+     - -17.96 dB
+     - 2.07 dB
+     - 1.275
+     - 3.26 mA
+     - 0.011 uA
+     - 29.75 ns
      - 8.50 ns
    * - slow_cold
-     - 16.68 dB
-     - -13.12 dB
-     - 2.04 dB
-     - 1.427
-     - 2.03 mA
+     - 16.86 dB
+     - -13.30 dB
+     - 2.02 dB
+     - 1.426
+     - 2.06 mA
      - 0.001 uA
-     - no value
+     - 34.25 ns
      - 8.50 ns
    * - fast_hot
-     - 21.67 dB
-     - -23.96 dB
-     - 2.27 dB
+     - 21.63 dB
+     - -23.94 dB
+     - 2.28 dB
      - 1.175
-     - 5.25 mA
-     - 0.776 uA
-     - no value
+     - 5.23 mA
+     - 0.845 uA
+     - 14.75 ns
      - 8.50 ns
    * - slow_hot
-     - 15.99 dB
-     - -12.46 dB
-     - 3.15 dB
+     - 16.18 dB
+     - -12.59 dB
+     - 3.12 dB
      - 1.429
-     - 3.50 mA
-     - 0.070 uA
-     - no value
+     - 3.56 mA
+     - 0.072 uA
+     - 29.00 ns
      - 8.75 ns
    * - fast and hot, 1.14 V
-     - 20.23 dB
-     - -18.53 dB
-     - 2.40 dB
+     - 20.27 dB
+     - -18.55 dB
+     - 2.39 dB
      - 1.236
-     - 4.85 mA
-     - 0.740 uA
-     - no value
+     - 4.87 mA
+     - 0.795 uA
+     - 20.25 ns
      - 8.00 ns
    * - ss, passives bcs, -40 C, 1.14 V
-     - 17.79 dB
-     - -16.43 dB
-     - 1.93 dB
-     - 1.246
-     - 2.48 mA
+     - 17.98 dB
+     - -16.61 dB
+     - 1.91 dB
+     - 1.245
+     - 2.53 mA
      - 0.001 uA
-     - no value
+     - 18.75 ns
      - 7.50 ns
    * - ss, passives bcs, -40 C, 1.26 V
-     - 19.58 dB
-     - -21.55 dB
-     - 1.80 dB
-     - 1.176
-     - 2.78 mA
+     - 19.69 dB
+     - -21.72 dB
+     - 1.79 dB
+     - 1.175
+     - 2.81 mA
      - 0.002 uA
-     - no value
+     - 30.00 ns
      - 7.50 ns
    * - ss, passives bcs, 125 C, 1.14 V
-     - 16.95 dB
-     - -14.82 dB
-     - 3.01 dB
-     - 1.281
-     - 4.24 mA
-     - 0.070 uA
-     - no value
-     - 7.25 ns
+     - 17.15 dB
+     - -14.93 dB
+     - 2.98 dB
+     - 1.282
+     - 4.34 mA
+     - 0.072 uA
+     - 27.25 ns
+     - 7.00 ns
    * - ss, passives bcs, 125 C, 1.26 V
-     - 18.60 dB
-     - -18.51 dB
-     - 2.83 dB
-     - 1.206
-     - 4.69 mA
-     - 0.075 uA
-     - no value
-     - 8.00 ns
+     - 18.73 dB
+     - -18.64 dB
+     - 2.81 dB
+     - 1.205
+     - 4.75 mA
+     - 0.078 uA
+     - 21.25 ns
+     - 7.75 ns
    * - ff, passives wcs, -40 C, 1.14 V
-     - 20.43 dB
-     - -16.58 dB
+     - 20.44 dB
+     - -16.59 dB
      - 1.52 dB
      - 1.391
      - 2.42 mA
-     - 0.010 uA
-     - no value
+     - 0.015 uA
+     - 35.25 ns
      - 9.50 ns
    * - ff, passives wcs, -40 C, 1.26 V
-     - 22.03 dB
-     - -21.70 dB
+     - 21.93 dB
+     - -21.47 dB
      - 1.42 dB
-     - 1.286
-     - 2.67 mA
-     - 0.015 uA
-     - no value
+     - 1.288
+     - 2.65 mA
+     - 0.024 uA
+     - 34.50 ns
      - 12.00 ns
    * - ff, passives wcs, 125 C, 1.14 V
-     - 19.35 dB
-     - -15.05 dB
+     - 19.32 dB
+     - -15.02 dB
      - 2.52 dB
      - 1.421
-     - 4.00 mA
-     - 0.740 uA
-     - no value
-     - 10.25 ns
+     - 3.98 mA
+     - 0.795 uA
+     - 18.75 ns
+     - 10.00 ns
    * - ff, passives wcs, 125 C, 1.26 V
-     - 20.66 dB
-     - -18.23 dB
-     - 2.39 dB
-     - 1.336
-     - 4.31 mA
-     - 0.776 uA
-     - no value
-     - 11.00 ns
+     - 20.54 dB
+     - -18.02 dB
+     - 2.40 dB
+     - 1.338
+     - 4.27 mA
+     - 0.845 uA
+     - 27.75 ns
+     - 10.75 ns
 
-Each load stays within 1.1 % of its intended current, and the second load, on the same gate line, within 1.1 % of its own, well inside the 5 % past which the plan adds a second loop. The cascode works in triode at fast transistors with slow passives at 125 C and 1.26 V, where its margin is -0.031 V, and the loop still holds the reference's drain at the replica's collector there. The loads are nearest triode at slow transistors with fast passives, 125 C and 1.14 V, with 7.5 and 2.2 mV over vdss.
 
-The sizing counts every branch of the supply. ``python3 -m waitlessrf.blocks.lna budget`` on commit 55c82e6 gives at fast_hot:
+Every row of the specification holds on the schematic at every corner and crossing. The least margins are S21 4.18 dB over 12 dB at slow_hot, S11 2.59 dB under -10 dB at slow_hot, NF 0.88 dB under 4 dB at slow_hot, a supply 0.77 mA under 6 mA at fast_hot, 1.15 uA under the 2 uA off limit at fast_hot, mu 0.175 over 1 at slow transistors with fast passives, -40 C and 1.26 V, and a wake-up 14.75 ns under 50 ns at fs_cold_low. Against the plan's schematic targets, S21 is 0.18 dB over 16 dB at slow_hot, S11 0.59 dB under -12 dB and NF 0.08 dB under 3.2 dB at slow_hot, and mu holds 1.1 with 0.075 to spare. The supply at fast_hot is 5.23 mA, 5.44 mA with 4 % of mismatch, 0.04 mA past the 5.4 mA target. The wake-up is 34.25 ns at slow_cold and 35.25 ns at fast transistors with slow passives, -40 C and 1.14 V, 0.25 ns past the plan's 35 ns target there. Over 20 fixed-seed samples at tt, S21 runs from 19.04 to 19.78 dB (sigma 0.20 dB), S11 from -18.30 to -16.95 dB (sigma 0.34 dB) and the supply from 3.11 to 3.35 mA (sigma 1.9 %).
 
-.. list-table::
-   :header-rows: 1
+With 10 fF added between base and collector of each stage (benches/sp_extra_cbc.sp, design review R3), mu least is unchanged, because it is set at 0.1 GHz. The added coupling costs 1.0 to 1.3 dB of S21, to 15.10 dB at slow_hot, and moves S11 by less than 2.7 dB, to -21.28 dB at fast_hot.
 
-   * - branch
-     - counted
-     - simulated
-   * - first load
-     - 3.223 mA
-     - 3.325 mA
-   * - second load
-     - 1.319 mA
-     - 1.358 mA
-   * - reference, two units
-     - 0.293 mA
-     - 0.303 mA
-   * - replica feed
-     - 0.146 mA
-     - 0.151 mA
-   * - beta multiplier, both branches
-     - 0.073 mA
-     - 0.072 mA
-   * - output mirror's diode
-     - 0.037 mA
-     - 0.036 mA
-   * - shift sink
-     - 0.009 mA
-     - 0.007 mA
+Load loop and supply
+--------------------
 
-The count is 5.10 mA and the schematic 5.25 mA, 2.9 % more, because the output mirror's sinks run a few % above eight times the diode's current where line sits far below the diode's gate voltage. The start-up's pull-up draws 1.7 to 4.1 uA once the cell runs.
-
-With en low the supply falls to leakage. The off_branches bench reads each path at the device that blocks it.
+The branch bench prints each load against its intended current, the unit count times the sink's current over the two reference units, the reference's drain against the replica's collector, the cascode margin Vsg_ref - (vdd - Vc) - Vdsat, and each load's source-drain voltage over the kit's vdss.
 
 .. list-table::
    :header-rows: 1
-
-Wake-up
--------
 
    * - corner
      - first load
@@ -411,100 +373,450 @@ Wake-up
      - load saturation
      - beta multiplier
    * - tt
-     - -0.03 %
-     - -0.25 %
-     - +0.3 mV
-     - +0.193 V
-     - 0.094, 0.088 V
+     - +0.17 %
+     - -0.05 %
+     - +6.3 mV
+     - +0.195 V
+     - 0.093, 0.087 V
      - 22.7 uA
    * - slow_cold
-     - +0.33 %
-     - +0.04 %
-     - +6.3 mV
-     - +0.327 V
-     - 0.057, 0.052 V
+     - +0.36 %
+     - +0.07 %
+     - +7.0 mV
+     - +0.330 V
+     - 0.055, 0.050 V
      - 14.8 uA
    * - fast_hot
-     - -0.21 %
-     - -0.41 %
-     - -6.0 mV
+     - -0.07 %
+     - -0.26 %
+     - +6.6 mV
      - +0.023 V
-     - 0.130, 0.122 V
-     - 36.6 uA
+     - 0.131, 0.123 V
+     - 36.4 uA
    * - slow_hot
-     - -0.31 %
-     - -0.52 %
-     - -5.6 mV
-     - +0.195 V
-     - 0.049, 0.044 V
+     - +0.01 %
+     - -0.20 %
+     - +3.1 mV
+     - +0.200 V
+     - 0.045, 0.040 V
      - 26.2 uA
    * - fast and hot, 1.14 V
-     - -0.69 %
-     - -1.05 %
-     - -13.7 mV
-     - +0.133 V
-     - 0.022, 0.013 V
-     - 35.2 uA
+     - -0.29 %
+     - -0.66 %
+     - -0.4 mV
+     - +0.135 V
+     - 0.021, 0.012 V
+     - 35.0 uA
    * - ss, passives bcs, -40 C, 1.14 V
-     - +0.23 %
-     - -0.12 %
-     - +4.1 mV
-     - +0.359 V
-     - 0.032, 0.027 V
+     - +0.32 %
+     - -0.03 %
+     - +5.6 mV
+     - +0.362 V
+     - 0.029, 0.024 V
      - 18.5 uA
    * - ss, passives bcs, -40 C, 1.26 V
-     - +0.27 %
-     - +0.11 %
-     - +9.0 mV
-     - +0.248 V
-     - 0.142, 0.137 V
+     - +0.30 %
+     - +0.14 %
+     - +10.2 mV
+     - +0.250 V
+     - 0.141, 0.136 V
      - 19.6 uA
    * - ss, passives bcs, 125 C, 1.14 V
-     - -0.56 %
-     - -0.84 %
-     - -9.1 mV
-     - +0.247 V
-     - 0.007, 0.002 V
+     - -0.10 %
+     - -0.38 %
+     - +0.9 mV
+     - +0.254 V
+     - 0.002, -0.003 V
      - 33.0 uA
    * - ss, passives bcs, 125 C, 1.26 V
-     - -0.11 %
-     - -0.24 %
-     - -1.5 mV
-     - +0.144 V
-     - 0.111, 0.106 V
+     - +0.14 %
+     - +0.01 %
+     - +8.2 mV
+     - +0.148 V
+     - 0.108, 0.103 V
      - 34.7 uA
    * - ff, passives wcs, -40 C, 1.14 V
-     - +0.03 %
-     - -0.27 %
-     - +1.4 mV
+     - +0.27 %
+     - -0.03 %
+     - +5.7 mV
      - +0.238 V
      - 0.051, 0.046 V
-     - 16.1 uA
+     - 16.2 uA
    * - ff, passives wcs, -40 C, 1.26 V
-     - +0.17 %
-     - +0.02 %
-     - +6.7 mV
-     - +0.124 V
-     - 0.164, 0.158 V
+     - +0.28 %
+     - +0.13 %
+     - +10.7 mV
+     - +0.123 V
+     - 0.165, 0.160 V
      - 16.9 uA
    * - ff, passives wcs, 125 C, 1.14 V
-     - -0.41 %
-     - -0.70 %
-     - -9.3 mV
-     - +0.081 V
-     - 0.063, 0.055 V
-     - 28.0 uA
+     - -0.21 %
+     - -0.49 %
+     - +2.5 mV
+     - +0.080 V
+     - 0.064, 0.056 V
+     - 27.8 uA
    * - ff, passives wcs, 125 C, 1.26 V
-     - -0.07 %
-     - -0.23 %
-     - -0.2 mV
-     - -0.031 V
-     - 0.172, 0.164 V
-     - 29.1 uA
+     - -0.04 %
+     - -0.20 %
+     - +10.7 mV
+     - -0.033 V
+     - 0.174, 0.166 V
+     - 28.9 uA
 
-The wake-up is the same after every sleep within 0.5 ns, from the DC off point to 10 us, because every node is held in sleep and the timer's delays are cleared at once when en falls. The last window's gain lies within 0.06 dB of the .ac reference at every corner, so the -60 dBm tone does not compress the amplifier (design review R16).
 
-The sizing's wake-up budget adds the beta multiplier's start (t_core, its gate lines charged at full drive), the replica's settling (t_loop), the boost's slewing of the gate line (C dV/I, cut at the boost's pulse), the tail of the gate line from where the boost stops to the error that moves S21 by 1 dB (tau ln(dV_tail/dV_1dB), tau being the line's capacitance over the reference's gm while Rf is bypassed), and the core's own t_amp. ``python3 -m waitlessrf.blocks.lna budget`` on commit 55c82e6 gives:
+The first load stays within 0.36 % of its intended current, and the second load, on the same gate line, within 0.67 % of its own, well inside the 5 % past which the plan adds a second loop. The cascode works in triode at fast transistors with slow passives at 125 C and 1.26 V, where its margin is -0.033 V, and the loop holds the reference's drain within 10.7 mV of the replica's collector there. The loads are nearest triode at slow transistors with fast passives, 125 C and 1.14 V, where the first has 2.0 mV over vdss and the second is 3.2 mV into triode, a listed weakness that every row there still meets.
+
+The sizing counts every branch of the supply. ``python3 -m waitlessrf.blocks.lna budget`` on commit 4d9aebf gives at fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - counted
+     - simulated
+   * - first load
+     - 3.206 mA
+     - 3.312 mA
+   * - second load
+     - 1.311 mA
+     - 1.352 mA
+   * - reference, two units
+     - 0.291 mA
+     - 0.301 mA
+   * - replica feed
+     - 0.146 mA
+     - 0.151 mA
+   * - beta multiplier, both branches
+     - 0.073 mA
+     - 0.072 mA
+   * - output mirror's diode
+     - 0.036 mA
+     - 0.036 mA
+   * - shift sink
+     - 0.009 mA
+     - 0.008 mA
+
+The count is 5.07 mA and the schematic 5.23 mA, 3.1 % more, because the output mirror's sinks run a few % above eight times the diode's current where line sits far below the diode's gate voltage. The start-up's pull-up draws 1.7 to 4.1 uA once the cell runs.
+
+With en low the supply falls to leakage. The off_branches bench reads each path at the device that blocks it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply off
+     - loads
+     - precharge switch
+     - sinks
+     - beta multiplier and start-up
+     - boost
+     - rest
+   * - tt
+     - 11.3 nA
+     - 1.0 nA
+     - 0.3 nA
+     - 0.3 nA
+     - 0.2 nA
+     - 0.01 nA
+     - 9.4 nA
+   * - slow_cold
+     - 1.4 nA
+     - 0.0 nA
+     - 0.0 nA
+     - 0.0 nA
+     - 0.0 nA
+     - 0.00 nA
+     - 1.4 nA
+   * - fast_hot
+     - 845.2 nA
+     - 324.1 nA
+     - 110.0 nA
+     - 73.5 nA
+     - 43.4 nA
+     - 3.42 nA
+     - 290.9 nA
+   * - slow_hot
+     - 72.5 nA
+     - 27.5 nA
+     - 7.3 nA
+     - 2.4 nA
+     - 1.5 nA
+     - 0.10 nA
+     - 33.7 nA
+   * - fast and hot, 1.14 V
+     - 795.2 nA
+     - 320.8 nA
+     - 107.0 nA
+     - 68.7 nA
+     - 42.8 nA
+     - 3.36 nA
+     - 252.6 nA
+   * - ss, passives bcs, -40 C, 1.14 V
+     - 1.4 nA
+     - 0.0 nA
+     - 0.0 nA
+     - 0.0 nA
+     - 0.0 nA
+     - 0.00 nA
+     - 1.4 nA
+   * - ss, passives bcs, -40 C, 1.26 V
+     - 2.2 nA
+     - 0.0 nA
+     - 0.0 nA
+     - 0.0 nA
+     - 0.0 nA
+     - 0.00 nA
+     - 2.2 nA
+   * - ss, passives bcs, 125 C, 1.14 V
+     - 72.5 nA
+     - 27.5 nA
+     - 7.3 nA
+     - 2.4 nA
+     - 1.5 nA
+     - 0.10 nA
+     - 33.7 nA
+   * - ss, passives bcs, 125 C, 1.26 V
+     - 78.3 nA
+     - 27.8 nA
+     - 7.5 nA
+     - 2.5 nA
+     - 1.5 nA
+     - 0.11 nA
+     - 38.8 nA
+   * - ff, passives wcs, -40 C, 1.14 V
+     - 15.4 nA
+     - 0.1 nA
+     - 0.0 nA
+     - 0.1 nA
+     - 0.0 nA
+     - 0.00 nA
+     - 15.2 nA
+   * - ff, passives wcs, -40 C, 1.26 V
+     - 23.9 nA
+     - 0.1 nA
+     - 0.0 nA
+     - 0.1 nA
+     - 0.0 nA
+     - 0.00 nA
+     - 23.7 nA
+   * - ff, passives wcs, 125 C, 1.14 V
+     - 795.2 nA
+     - 320.8 nA
+     - 107.0 nA
+     - 68.7 nA
+     - 42.8 nA
+     - 3.36 nA
+     - 252.6 nA
+   * - ff, passives wcs, 125 C, 1.26 V
+     - 845.2 nA
+     - 324.1 nA
+     - 110.0 nA
+     - 73.5 nA
+     - 43.4 nA
+     - 3.42 nA
+     - 290.9 nA
+
+
+Wake-up
+-------
+
+The wake bench's settling after each rising edge of en, from the run under Results, is below with the final window's gain against the .ac reference, the error of largest magnitude over the five edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first edge
+     - after 10 ns
+     - after 100 ns
+     - after 1 us
+     - after 10 us
+     - final error
+   * - tt
+     - 29.75 ns
+     - 29.25 ns
+     - 29.25 ns
+     - 29.50 ns
+     - 29.75 ns
+     - -0.031 dB
+   * - slow_cold
+     - 34.25 ns
+     - 33.00 ns
+     - 33.00 ns
+     - 33.00 ns
+     - 33.25 ns
+     - -0.036 dB
+   * - fast_hot
+     - 14.00 ns
+     - 14.75 ns
+     - 14.25 ns
+     - 14.00 ns
+     - 14.00 ns
+     - -0.026 dB
+   * - slow_hot
+     - 28.50 ns
+     - 29.00 ns
+     - 28.75 ns
+     - 28.50 ns
+     - 28.50 ns
+     - -0.023 dB
+   * - fast and hot, 1.14 V
+     - 20.00 ns
+     - 20.25 ns
+     - 20.00 ns
+     - 20.00 ns
+     - 20.00 ns
+     - -0.024 dB
+   * - ss, passives bcs, -40 C, 1.14 V
+     - 17.25 ns
+     - 18.75 ns
+     - 18.75 ns
+     - 18.75 ns
+     - 18.75 ns
+     - -0.034 dB
+   * - ss, passives bcs, -40 C, 1.26 V
+     - 30.00 ns
+     - 29.50 ns
+     - 29.50 ns
+     - 29.75 ns
+     - 29.75 ns
+     - -0.037 dB
+   * - ss, passives bcs, 125 C, 1.14 V
+     - 27.00 ns
+     - 27.25 ns
+     - 27.25 ns
+     - 27.00 ns
+     - 27.00 ns
+     - -0.022 dB
+   * - ss, passives bcs, 125 C, 1.26 V
+     - 20.75 ns
+     - 21.25 ns
+     - 21.00 ns
+     - 21.00 ns
+     - 20.75 ns
+     - -0.023 dB
+   * - ff, passives wcs, -40 C, 1.14 V
+     - 35.25 ns
+     - 35.00 ns
+     - 35.00 ns
+     - 35.00 ns
+     - 35.25 ns
+     - -0.047 dB
+   * - ff, passives wcs, -40 C, 1.26 V
+     - 34.50 ns
+     - 34.50 ns
+     - 34.50 ns
+     - 34.50 ns
+     - 34.50 ns
+     - -0.052 dB
+   * - ff, passives wcs, 125 C, 1.14 V
+     - 18.50 ns
+     - 18.75 ns
+     - 18.75 ns
+     - 18.50 ns
+     - 18.50 ns
+     - -0.024 dB
+   * - ff, passives wcs, 125 C, 1.26 V
+     - 27.75 ns
+     - 26.75 ns
+     - 27.50 ns
+     - 27.75 ns
+     - 27.75 ns
+     - -0.025 dB
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 least
+     - S11 greatest
+     - mu least
+   * - tt
+     - 18.42 dB
+     - -17.89 dB
+     - 1.275
+   * - slow_cold
+     - 15.75 dB
+     - -13.71 dB
+     - 1.426
+   * - fast_hot
+     - 20.48 dB
+     - -21.29 dB
+     - 1.175
+   * - slow_hot
+     - 15.10 dB
+     - -12.99 dB
+     - 1.429
+   * - fast and hot, 1.14 V
+     - 19.18 dB
+     - -18.06 dB
+     - 1.236
+   * - ss, passives bcs, -40 C, 1.14 V
+     - 16.94 dB
+     - -16.52 dB
+     - 1.245
+   * - ss, passives bcs, -40 C, 1.26 V
+     - 18.58 dB
+     - -20.26 dB
+     - 1.175
+   * - ss, passives bcs, 125 C, 1.14 V
+     - 16.15 dB
+     - -14.97 dB
+     - 1.281
+   * - ss, passives bcs, 125 C, 1.26 V
+     - 17.67 dB
+     - -18.00 dB
+     - 1.205
+   * - ff, passives wcs, -40 C, 1.14 V
+     - 19.23 dB
+     - -16.95 dB
+     - 1.391
+   * - ff, passives wcs, -40 C, 1.26 V
+     - 20.65 dB
+     - -20.94 dB
+     - 1.288
+   * - ff, passives wcs, 125 C, 1.14 V
+     - 18.13 dB
+     - -15.47 dB
+     - 1.421
+   * - ff, passives wcs, 125 C, 1.26 V
+     - 19.29 dB
+     - -18.21 dB
+     - 1.339
+
+
+No bench applies a sleep under 10 ns. After steady operation, ``python3 studies/lna_short_sleep.py`` on commit cc9cf70 sleeps the amplifier for 0.5 to 5 ns and wakes it with the same tone and reader, and every case meets the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - after 0.5 ns
+     - after 1 ns
+     - after 2 ns
+     - after 5 ns
+   * - slow_cold
+     - 39.25 ns
+     - 37.00 ns
+     - 34.00 ns
+     - 32.75 ns
+   * - tt
+     - 31.00 ns
+     - 30.00 ns
+     - 29.25 ns
+     - 29.00 ns
+   * - fast_hot
+     - 20.25 ns
+     - 13.25 ns
+     - 14.00 ns
+     - 14.50 ns
+
+The sleep switches and the timer's clears reset the cell within about 2 ns, so from 2 ns on the wake-up is that of the first edge. A shorter sleep leaves the gate line partly discharged when the boost fires again, which adds up to 5 ns at slow_cold.
+
+The wake-up is the same after every sleep within 1.5 ns, from the DC off point to 10 us, because every node is held in sleep and the timer's delays are cleared at once when en falls. The last window's gain lies within 0.06 dB of the .ac reference at every corner, so the -60 dBm tone does not compress the amplifier (design review R16).
+
+The sizing's wake-up budget adds the beta multiplier's start (t_core, its gate lines charged at full drive), the replica's settling (t_loop), the boost's slewing of the gate line (C dV/I, cut at the boost's pulse), the tail of the gate line from where the boost stops to the error that moves S21 by 1 dB (tau ln(dV_tail/dV_1dB), tau being the line's capacitance over the reference's gm while Rf is bypassed), and the core's own t_amp. ``python3 -m waitlessrf.blocks.lna budget`` on commit 4d9aebf gives:
 
 .. list-table::
    :header-rows: 1
@@ -518,39 +830,39 @@ The sizing's wake-up budget adds the beta multiplier's start (t_core, its gate l
      - budget
      - wake bench
    * - tt
-     - 0.77 ns
+     - 1.64 ns
      - 0.23 ns
      - 3.11 ns
      - 11.10 ns
      - 8.50 ns
-     - 23.71 ns
-     - no value
+     - 24.58 ns
+     - 29.75 ns
    * - slow_cold
-     - 0.90 ns
+     - 1.88 ns
      - 0.28 ns
      - 3.72 ns
-     - 16.13 ns
+     - 16.01 ns
      - 8.50 ns
-     - 29.54 ns
-     - no value
+     - 30.39 ns
+     - 34.25 ns
    * - slow_hot
-     - 1.19 ns
+     - 2.54 ns
      - 0.30 ns
      - 3.83 ns
-     - 14.04 ns
+     - 14.03 ns
      - 8.75 ns
-     - 28.10 ns
-     - no value
+     - 29.45 ns
+     - 28.50 ns
    * - fast_hot
-     - 0.68 ns
+     - 1.50 ns
      - 0.20 ns
      - 2.57 ns
-     - 7.87 ns
+     - 7.93 ns
      - 8.50 ns
-     - 19.81 ns
-     - no value
+     - 20.69 ns
+     - 14.00 ns
 
-The tail dominates. The boost stops well short of the final gate voltage, 0.40 to 0.45 V of a 0.72 to 0.78 V swing, and the reference's diode settles the rest. A boost twice as wide overshot the gate line by 0.24 V at slow_cold, where the cascode then limits the current that pulls the line back, and the wake-up grew from 30 to 33 ns, so the boost stays at 2 um. A test runs the wake bench's first window at slow_cold and holds the budget within a factor of 2 of it.
+The tail dominates. The budget takes the boost's current as half the full drive of one of its two stacked devices, which leaves 0.40 to 0.45 V of a 0.72 to 0.78 V swing to the tail. The review's run at slow_cold found the boost stronger than that, stopping 34 mV short of the final gate voltage, and the tail coming mostly from the beta multiplier's overshoot at start-up, which the budget does not model (design review, the bias cell as designed). The budget and the bench still agree within a factor of 2. A boost twice as wide overshot the gate line by 0.24 V at slow_cold on an earlier sizing, where the cascode then limits the current that pulls the line back, and the wake-up grew from 30 to 33 ns, so the boost stays at 2 um. A test runs the wake bench's first window at slow_cold and holds the budget within a factor of 2 of it.
 
 The core's own wake-up with the gate stepped ideally, t_amp, depends on the precharge pulse. On an earlier sizing, ``signoff sim signoff/lna_crossings.toml t_amp --schematic --corner slow_cold,slow_hot,fast_hot,tt,fs_cold_high --at precharge_ns=0.001,1.5,2,2.5,3,3.5,4,5,6`` on commit dad027d gave the figures below, where fs_cold_high is fast transistors with slow passives at -40 C and 1.26 V. A pulse of 1 ps leaves the switch off.
 
@@ -638,17 +950,80 @@ The attempts on the way, each on the sizing named:
      - t_amp from 5.25 to 15.0 ns over every corner and crossing, the table above
 
 
-The timer's precharge pulse is an RC delay of rppd and cap_cmim, 1.6 ns by its time constant at tt and longer at the slow passives. In the whole amplifier the precharge comes after the boost, when the loads are already on, and shortens the wake-up by 4 ns at slow_cold: with precharge_n held high the wake bench gives 34.25 ns at slow_cold and 26.25 ns at tt (Faults).
+The timer's precharge pulse is an RC delay of rppd and cap_cmim, 1.6 ns by its time constant at tt and longer at the slow passives. In the whole amplifier the precharge comes after the boost, when the loads are already on, and shortens the wake-up by 5.75 ns at slow_cold: with the core's precharge input held high the wake bench gives 40.0 ns at slow_cold and 30.25 ns at tt (Faults).
 
 Mismatch
 --------
 
-MISMATCH
+CI samples mismatch at tt only, 20 fixed seeds, for the rows s21_mismatch, s11_mismatch and idd_mismatch. ``signoff sim signoff/lna.toml sp op --schematic --samples 300 --corner tt,slow_cold,slow_hot`` on commit 4d9aebf runs 300 fixed-seed samples of the kit's mismatch at each of three corners (design review R9). Every sample meets every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 least
+     - S21 sigma
+     - S11 greatest
+     - S11 sigma
+     - supply
+     - supply sigma
+     - 3 sigma of the supply
+   * - tt
+     - 19.04 dB
+     - 0.19 dB
+     - -16.88 dB
+     - 0.34 dB
+     - 3.11 to 3.44 mA
+     - 0.054 mA
+     - 5.0 %
+   * - slow_cold
+     - 16.14 dB
+     - 0.26 dB
+     - -12.39 dB
+     - 0.30 dB
+     - 1.94 to 2.22 mA
+     - 0.047 mA
+     - 6.9 %
+   * - slow_hot
+     - 15.71 dB
+     - 0.15 dB
+     - -12.04 dB
+     - 0.19 dB
+     - 3.43 to 3.71 mA
+     - 0.046 mA
+     - 3.9 %
+
+Both loads follow one gate line, so the supply's relative spread is the load current's. The sizing's shares come from the simulated sensitivity of the first load current to each device's threshold and current factor and the kit's mismatch coefficients (``python3 -m waitlessrf.blocks.lna budget`` on commit 4d9aebf), and they add up to the spread that the samples show within 0.2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mirror
+     - 3 sigma at tt
+     - 3 sigma at slow_cold
+   * - load mirror, two reference units against the loads
+     - 1.90 %
+     - 2.55 %
+   * - output mirror, the diode against the eight sinks
+     - 2.55 %
+     - 3.70 %
+   * - beta multiplier, its NMOS pair and PMOS mirror
+     - 3.83 %
+     - 5.41 %
+   * - level shift, the cascode against the shift device
+     - 0.17 %
+     - 0.30 %
+   * - total
+     - 4.98 %
+     - 7.04 %
+
+The spread misses the plan's budget of 4 % at tt and slow_cold and meets it at slow_hot. The beta multiplier takes the largest share, and its offset weighs more when cold, where n Vt ln K is smallest. A pair large enough to meet the budget would carry several pF on its gate line, which slows its start, and the output mirror's larger units already moved the wake-up at slow_cold from 29 to 34 ns. The budget is listed in signoff/pending as missed. At slow_hot, where the gain is least, the worst of 300 samples still has S21 at 15.71 dB and S11 at -12.04 dB.
+
 
 Loops and start-up
 ------------------
 
-``python3 studies/lna_loops.py`` on commit 55c82e6 cuts each loop at one node and finds its return ratio T by Middlebrook's double injection, from two .ac runs with en high. The beta multiplier's loop is cut at its NMOS gate line with the start-up's sense device on the far side, the load loop at line with Rf, the bypass and the reference's gates on the far side, so that the path through the gate line, the loads, the replica and the shift device is cut too.
+``python3 studies/lna_loops.py`` on commit 4d9aebf cuts each loop at one node and finds its return ratio T by Middlebrook's double injection, from two .ac runs with en high. The beta multiplier's loop is cut at its NMOS gate line with the start-up's sense device on the far side, the load loop at line with Rf, the bypass and the reference's gates on the far side, so that the path through the gate line, the loads, the replica and the shift device is cut too.
 
 .. list-table::
    :header-rows: 1
@@ -665,9 +1040,9 @@ Loops and start-up
      - none
    * - load loop
      - tt
-     - +13.6
-     - 362.4 MHz
-     - 137.5 degrees
+     - +16.2
+     - 418.8 MHz
+     - 128.6 degrees
    * - beta multiplier
      - slow_cold
      - -0.381
@@ -675,21 +1050,21 @@ Loops and start-up
      - none
    * - load loop
      - slow_cold
-     - +15.6
-     - 275.3 MHz
-     - 141.9 degrees
+     - +18.2
+     - 337.7 MHz
+     - 133.2 degrees
    * - beta multiplier
      - fast_hot
-     - -0.386
+     - -0.388
      - none, below one at every frequency
      - none
    * - load loop
      - fast_hot
-     - +12.3
-     - 427.3 MHz
-     - 135.8 degrees
+     - +14.9
+     - 474.3 MHz
+     - 127.3 degrees
 
-The beta multiplier's loop gain stays below one at every frequency, as a beta multiplier's must at its operating point, so it has neither crossover nor phase margin. The hand figure for an ideal cell in weak inversion, 1/(1 + ln 8) = 0.32, is near the 0.38 simulated. The load loop's gain is low, 12 to 16, because the sink's output resistance sets it, but the load errors above show it enough. A 2 uA step into line at tt gives the same DC gain within 3 % (13.9 against 13.6) with no overshoot.
+A positive T at DC is negative feedback. The beta multiplier's loop is positive feedback of 0.38 at DC and stays below one at every frequency, as a beta multiplier's must at its operating point, so it has neither crossover nor phase margin. The hand figure for an ideal cell in weak inversion, 1/(1 + ln 8) = 0.32, is near the 0.38 simulated. The load loop's gain is low, 15 to 18, because the sink's output resistance sets it, but the load errors above show it enough. A 2 uA step into line at tt gives the same DC gain within 3 % (16.6 against 16.2) with no overshoot.
 
 The same script ramps the supply from zero in 10 ns and in 1 us with en tied to vdd, from every node at 0 V.
 
@@ -704,22 +1079,22 @@ The same script ramps the supply from zero in 10 ns and in 1 us with en tied to 
      - settled after the ramp
    * - slow_cold
      - 10 ns
-     - 5.06
-     - 34.9 ns
-     - 2.57
-     - 57.9 ns
+     - 2.77
+     - 36.5 ns
+     - 2.44
+     - 84.4 ns
    * - slow_cold
      - 1 us
      - 1.02
      - 5.5 ns
      - 1.02
-     - 15.5 ns
+     - 19.5 ns
    * - fast_hot
      - 10 ns
      - 1.00
-     - 25.5 ns
-     - 1.26
-     - 31.5 ns
+     - 28.2 ns
+     - 1.00
+     - 56.4 ns
    * - fast_hot
      - 1 us
      - 1.01
@@ -727,12 +1102,12 @@ The same script ramps the supply from zero in 10 ns and in 1 us with en tied to 
      - 1.00
      - 0.0 ns
 
-The cell starts at both corners and both ramps. With a 10 ns ramp at slow_cold, the timer fires while the supply is still low, and the first load overshoots to 2.6 times its current before it settles 58 ns after the ramp. The supply's own power-up is not a row of the specification, and the wake bench holds vdd steady. The ramp also does not prove the start-up circuit needed: with the injector's gate tied to vss the cell still starts from leakage, 130 ns after a 10 ns ramp at slow_cold on an earlier run of the study. From the DC off point, which the switches hold at zero current, the start-up is what wakes the cell: the wake bench's first window at slow_cold, run on a copy of commit 55c82e6's netlists with the injector's gate tied to vss, leaves the beta multiplier off for all 100 ns and the gain 52 dB short at the window's end.
+The cell starts at both corners and both ramps. With a 10 ns ramp at slow_cold, the timer fires while the supply is still low, and the first load overshoots to 2.4 times its current before it settles 84 ns after the ramp, a listed weakness of power-up. The supply's own power-up is not a row of the specification, and the wake bench holds vdd steady. The ramp also does not prove the start-up circuit needed: with the injector's gate tied to vss the cell still starts from leakage, 130 ns after a 10 ns ramp at slow_cold on an earlier run of the study. From the DC off point, which the switches hold at zero current, the start-up is what wakes the cell: the wake bench's first window at slow_cold, run on a copy of commit 55c82e6's netlists with the injector's gate tied to vss (before the start-up was made gentler), leaves the beta multiplier off for all 100 ns and the gain 52 dB short at the window's end.
 
 Faults
 ------
 
-Each fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug, planted by ``signoff run signoff/lna.toml`` in a copy of the project and rebuilt with ``python3 -m waitlessrf.blocks.lna netlist``. The faulted figures below are from ``signoff sim signoff/lna.toml`` on patched copies of commit 55c82e6, beside the clean figures of the same corner.
+Each fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug, planted by ``signoff run signoff/lna.toml`` in a copy of the project and rebuilt with ``python3 -m waitlessrf.blocks.lna netlist``. The faulted figures below are from ``signoff sim signoff/lna.toml`` on patched copies of commit cc9cf70, beside the clean figures of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -743,21 +1118,21 @@ Each fault is a patch in tests/faults/ whose first lines say that it is a delibe
      - clean and faulted figure
    * - RF1 doubled, one of its two parallel segments left out
      - s11_design, at most -11 dB
-     - S11 -12.47 dB clean and -9.40 dB faulted at slow_hot, -13.12 and -9.86 dB at slow_cold. The fault now fails the locked -10 dB row too, at slow_hot and slow_cold. The project's row keeps its bound between the clean and the faulted figure, 1.47 dB inside the one and 1.60 dB outside the other at slow_hot, both more than 3 sigma of S11 over 20 samples at tt (0.42 dB).
+     - S11 -12.59 dB clean and -9.43 dB faulted at slow_hot, -13.30 and -9.92 dB at slow_cold. The fault now fails the locked -10 dB row too, at slow_hot and slow_cold. The project's row keeps its bound between the clean and the faulted figure, 1.59 dB inside the one and 1.57 dB outside the other at slow_hot, both more than 3 sigma of S11 over 300 samples at slow_hot (0.57 dB).
    * - rfin and rfout exchanged in lna_core's .subckt line
      - s21, at least 12 dB
-     - 16.01 dB clean and -40.58 dB faulted at slow_hot: lna connects its core by position, so the benches measure the reverse gain.
+     - 16.18 dB clean and -40.68 dB faulted at slow_hot: lna connects its core by position, so the benches measure the reverse gain.
    * - Cstart ten times larger, 30 units
      - wake_up, at most 50 ns
-     - WAKE_CLEAN clean and 100 ns faulted at slow_cold and fast_hot, where the gain is still 52 dB and 4 dB short of the reference at the end of each window and the bench reports the window's length (design review R5 and R6).
+     - 34.25 ns clean and 100 ns faulted at slow_cold, 14.75 ns and 100 ns at fast_hot, where the gain is still 52 dB and 6 dB short of the reference at the end of each window and the bench reports the window's length (design review R5 and R6).
    * - the reference's width doubled, which halves the first load's ratio to it, with the sink and the replica as sized
      - s21, at least 12 dB
-     - 16.01 dB clean and 8.07 dB faulted at slow_hot, 16.68 and 8.34 dB at slow_cold. Both loads share the gate line, so the second stage's current halves too, and the locked row catches the fault without a row of the project's own (design review R18).
+     - 16.18 dB clean and 8.19 dB faulted at slow_hot, 16.87 and 8.53 dB at slow_cold. Both loads share the gate line, so the second stage's current halves too, and the locked row catches the fault without a row of the project's own (design review R18).
    * - precharge_n of the core tied low, the precharge switch always on
      - idd, at most 6 mA
-     - 5.25 mA clean and 9.13 mA faulted at fast_hot, with S21 at -28 dB.
+     - 5.23 mA clean and 9.11 mA faulted at fast_hot, with S21 at -28 dB.
 
-With precharge_n tied high, so that the input block charges through RF1 alone, the wake-up is STUCK_HIGH. STUCK_HIGH_NOTE
+With the core's precharge input tied to vdd, so that the input block charges through RF1 alone, the wake bench gives 40.0 ns at slow_cold and 30.25 ns at tt on a patched copy of commit cc9cf70, inside the 50 ns row. No row bounds the precharge, so that fault is a listed miss in signoff/pending rather than a fault entry that nothing catches.
 
 Benches
 -------
