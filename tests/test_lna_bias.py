@@ -154,3 +154,18 @@ def test_wake_budget_against_the_first_edge(tmp_path, lna_netlists, design, corn
     ends, gains = window_gains(uniform, resampled, folder / "wake.txt", wake.FIRST_EDGE_NS)
     settle = settled_after(ends, gains - reference_db(folder, "wake_ac.txt"), wake.WINDOW_NS)
     assert 0.5 < budget["total"] / settle < 2, (budget, settle)
+
+
+def test_kit_mismatch_coefficients():
+    values = lna_bias.kit_mismatch()
+    assert values[("sg13_lv_nmos", "delvto")] == pytest.approx(3.9e-3)
+    assert values[("sg13_lv_pmos", "delvto")] == pytest.approx(2.2e-3)
+
+
+@pytest.mark.parametrize("text, message", [(None, "can't be read"), (".param sg13g2_lv_nmos_delvto_mm = 0.0039\n", "no sg13g2_lv_nmos_factuo_mm")])
+def test_missing_or_garbled_mismatch_library_fails(tmp_path, monkeypatch, text, message):
+    if text is not None:
+        (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(text)
+    monkeypatch.setattr(lna_bias.ngspice, "models", lambda: tmp_path)
+    with pytest.raises(kit_models.KitModelError, match=message):
+        lna_bias.kit_mismatch()

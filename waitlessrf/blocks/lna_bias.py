@@ -27,9 +27,8 @@ STARTUP = {"switch": {"w": "1u", "l": "0.13u"}, "weak": {"w": "0.3u", "l": "4u"}
 SLEEP = {"p": {"w": "16u", "l": "0.13u", "fingers": 2}, "n": {"w": "4u", "l": "0.13u"}}
 
 # Two load units on the line halve the reference's threshold mismatch against one, for one more unit of
-# supply. The cascode and the shift device run at one current density, with the shift device a little
-# narrower so that the reference's drain sits within a few mV of the replica's collector at fast_hot,
-# where the supply is judged.
+# supply. The shift device runs at a quarter more current density than the cascode, which holds the
+# reference's drain within about 10 mV of the replica's collector at every corner and crossing.
 REFERENCE_UNITS = 2
 SINK_UNIT = {"w": "16u", "l": "2u", "fingers": 2}
 SHIFT_SINK = {"w": "4u", "l": "2u", "fingers": 1}
@@ -99,6 +98,14 @@ def _nand(cell, name, first, second, output, fields):
     _device(cell, f"X{name}n2", [stack, second, "vss", "vss"], NMOS, fields["n"])
 
 
+def _nor(cell, name, first, second, output, fields):
+    stack = f"{name.lower()}_stack"
+    _device(cell, f"X{name}p1", [stack, first, "vdd", "vdd"], PMOS, fields["p"])
+    _device(cell, f"X{name}p2", [output, second, stack, "vdd"], PMOS, fields["p"])
+    _device(cell, f"X{name}n1", [output, first, "vss", "vss"], NMOS, fields["n"])
+    _device(cell, f"X{name}n2", [output, second, "vss", "vss"], NMOS, fields["n"])
+
+
 def sections(rref_l_um=RREF_NOMINAL_UM, cstart_units=2, rf_l_um=10.0):
     """The bias cell's and the load loop's parts as blocks/lna.toml holds them."""
     return {
@@ -114,20 +121,12 @@ def sections(rref_l_um=RREF_NOMINAL_UM, cstart_units=2, rf_l_um=10.0):
     }
 
 
-def _nor(cell, name, first, second, output, fields):
-    stack = f"{name.lower()}_stack"
-    _device(cell, f"X{name}p1", [stack, first, "vdd", "vdd"], PMOS, fields["p"])
-    _device(cell, f"X{name}p2", [output, second, stack, "vdd"], PMOS, fields["p"])
-    _device(cell, f"X{name}n1", [output, first, "vss", "vss"], NMOS, fields["n"])
-    _device(cell, f"X{name}n2", [output, second, "vss", "vss"], NMOS, fields["n"])
-
-
 def bias_cell(parts):
     """The switchable bias cell: beta multiplier with start-up, output mirror, filter, wake-up timer and the
     switches that hold every node in sleep."""
     bias, loop, filter_, timer = parts["bias"], parts["loop"], parts["filter"], parts["timer"]
     cell = Subcircuit("lna_bias", PORTS)
-    cell.comments.append("switchable bias of lna_core: PTAT beta multiplier, load loop sinks, gate filter and wake-up timer")
+    cell.comments.append("switchable bias of lna_core: beta multiplier, load loop sinks, gate filter and wake-up timer")
 
     # enable buffers
     _inverter(cell, "Ien", "en", "en_n", timer["logic"])
@@ -298,7 +297,7 @@ def _cells(build):
     return [build / "lna_core" / "lna_core.spice", build / "lna_bias" / "lna_bias.spice", build / "lna" / "lna.spice"]
 
 
-def _stage1_expression(parts, units):
+def _stage1_expression(units):
     return " + ".join(f"@n.xdut.xcore.xload1.xm{index}.n{PMOS}[ids]" for index in range(2, units + 2))
 
 
@@ -325,7 +324,11 @@ def mismatch_devices(design):
 
 def kit_mismatch():
     """The kit's one-sigma threshold (V um) and current-factor (um) coefficients of both devices."""
-    text = (ngspice.models() / "sg13g2_moslv_mismatch.lib").read_text()
+    path = ngspice.models() / "sg13g2_moslv_mismatch.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitModelError(f"{path}: can't be read ({error.strerror})") from None
     values = {}
     for kind in ("nmos", "pmos"):
         for name in ("delvto", "factuo"):
@@ -345,7 +348,7 @@ def mismatch_shares(design, corner, build):
     each device's threshold and current factor on the schematic and the kit's mismatch coefficients."""
     groups = mismatch_devices(design)
     devices = [device for members in groups.values() for device in members]
-    stage1 = _stage1_expression(design.data, design.load_units(1))
+    stage1 = _stage1_expression(design.load_units(1))
     lines = []
     for index, (name, model, _, _) in enumerate(devices):
         for parameter, step in STEPS.items():
@@ -498,7 +501,7 @@ echo "gm_id_load = $&gm_id_load"
     terms["total"] = sum(terms.values())
     details = {"gate_pf": gate_farads * 1e12, "cstart_share": 1 - op["c_gates"] / gate_farads, "swing_v": swing,
                "boost_ma": boost * 1e3, "boost_ns": pulse * 1e9, "tail_mv": tail_volts * 1e3, "one_db_mv": one_db_volts * 1e3,
-               "tau_ns": tau * 1e9, "pole_mhz": 1 / (2 * math.pi * (design.data["filter"] and rf_ohms(design, corner)) * gate_farads) / 1e6}
+               "tau_ns": tau * 1e9, "pole_mhz": 1 / (2 * math.pi * rf_ohms(design, corner) * gate_farads) / 1e6}
     return terms, details
 
 
