@@ -127,13 +127,13 @@ lna_bias holds a beta multiplier, its start-up, an output mirror that sinks the 
    * - beta multiplier
      - NMOS 20/1 um and eight copies of it with Rref, one rppd of 1 by 15.745 um (4.1 kohm at tt), in the source, and a PMOS mirror of 20/1 um. It makes a quarter of the load unit current, 22.7 uA at tt.
    * - start-up
-     - The sense node is held high in sleep and pulled up weakly while en is high, and a copy of the beta multiplier's NMOS pulls it low once the cell conducts. While it is high, a 1 um NMOS pulls the PMOS gate line low, gently enough that the beta multiplier does not overshoot far. It draws 2.5 to 4 uA once the cell runs.
+     - The sense node is held high in sleep and pulled up weakly while en is high, and a copy of the beta multiplier's NMOS pulls it low once the cell conducts. While it is high, a 1 um NMOS pulls the PMOS gate line low, gently enough that the beta multiplier does not overshoot far. It draws 1.7 to 4.1 uA once the cell runs.
    * - output mirror
      - A PMOS copy feeds the current into an NMOS diode of 16/2 um, and eight copies of that diode sink the reference current from line, a quarter-width copy the shift device's current from shift.
    * - filter
      - Rf, one rppd of 1 by 7.125 um (1.9 kohm), from line to gate, and Cstart, three cap_cmim units of 25 by 25 um (2.82 pF), from gate to vdd. Cstart is 84 % of the gate line's capacitance at tt, and the pole lies at 25 MHz.
    * - timer
-     - Three RC delays of rppd and cap_cmim, each cleared in sleep by a 16 um switch on a buffer of its own. The boost runs about 3 ns from en, the precharge about 2.5 ns after it, and the bypass of Rf about 40 ns from the boost's end.
+     - Three RC delays of rppd and cap_cmim, each cleared in sleep by a 16 um switch on a buffer of its own. At tt the boost runs about 4 ns from en, the precharge about 3 ns after it, and the bypass of Rf about 40 ns from the boost's end.
    * - boost
      - A 2 um NMOS in series with an enable switch pulls the gate line for the boost pulse, and stops short of the final gate voltage at every corner.
    * - bypass
