@@ -13,6 +13,7 @@ from ..request import CHECKERS, Request, RequestError
 from ..figures import BAND_HZ, BAND_POINTS, STABILITY_HZ, wake
 from ..spice import Instance, Subcircuit
 from . import cascade, kit_models, lna_bias
+from .lna_bias import _size, _um
 from .kit_models import (ROOT, KitModelError, cmim_farads, corners, hbt_table, npn_overlaps, npn_resistances, npn_substrate,
                          pmos_table, rppd_ohms)
 
@@ -69,15 +70,6 @@ LIMITS = {"load_fingers": (2, 16), "units1": (12, 22), "units2": (2, 8), "curren
 
 class DesignError(Exception):
     pass
-
-
-def _um(text):
-    return float(str(text).rstrip("u"))
-
-
-def _size(value_um):
-    """A length in um as request text on the 5 nm grid."""
-    return f"{round(value_um * 200) / 200:g}u"
 
 
 @dataclass

@@ -65,6 +65,7 @@ def _um(text):
 
 
 def _size(value_um):
+    """A length in um as request text on the 5 nm grid."""
     return f"{round(value_um * 200) / 200:g}u"
 
 
@@ -343,6 +344,15 @@ STEPS = {"delvto": 1e-3, "factuo": 0.01}
 NOMINAL = {"delvto": 0.0, "factuo": 1.0}
 
 
+# lna with en high and 50 ohm terminations, ahead of an operating point's control section
+OPERATING_POINT = """Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xdut rfin rfout en vdd 0 lna
+Rsource rfin 0 50
+Rload rfout 0 50
+"""
+
+
 def mismatch_shares(design, corner, build):
     """Each mirror's share of the first load current's relative sigma, from the sensitivity of the current to
     each device's threshold and current factor on the schematic and the kit's mismatch coefficients."""
@@ -357,12 +367,7 @@ def mismatch_shares(design, corner, build):
                       f'echo "s_{index}_{parameter} = $&s"', f"alter {probe} = {NOMINAL[parameter]}"]
     deck = build / "lna" / "mismatch_sensitivity.sp"
     deck.write_text(f"""lna first load current against each device's mismatch parameters
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Xdut rfin rfout en vdd 0 lna
-Rsource rfin 0 50
-Rload rfout 0 50
-.control
+{OPERATING_POINT}.control
 set num_threads=1
 op
 let nominal = {stage1}
@@ -434,12 +439,7 @@ def wake_budget(design, corner, build, t_amp_ns):
     load_unit = "@n.xdut.xcore.xload1.xm2.nsg13_lv_pmos"
     deck = build / "lna" / "wake_budget.sp"
     deck.write_text(f"""lna operating values for the wake-up budget
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Xdut rfin rfout en vdd 0 lna
-Rsource rfin 0 50
-Rload rfout 0 50
-.control
+{OPERATING_POINT}.control
 set num_threads=1
 op
 let v_na = v(xdut.xbias.na)
