@@ -219,7 +219,7 @@ A reviewer with no part in the design received the requirements, the plan, the s
      - The shift sink now has four times the gate area at the same density. The reference's drain stays within 11 mV of the replica's collector at every corner and crossing.
      - op_branches at every corner and crossing.
 
-The reviewer also found, and the table above does not repeat: the wake bench's five edges at the four corners settle in 22.5 to 29.6 ns with the final error within 0.05 dB, the Cstart fault leaves the gain 4 dB short after 100 ns at fast_hot, the off current is 0.776 uA at fast_hot, the supply by hand matches the run, the loop's current steps show no overshoot, and the timer runs boost, precharge and bypass in order without overlap. The start-up's pull-up draws 1.7 to 4.1 uA while the cell runs, although the plan says the start-up draws none; that current is counted in idd.
+The reviewer's own runs on commit 55c82e6, as its report gives them and not rerun here, also showed what the table above does not repeat: the wake bench's five edges at the four corners settle in 22.5 to 29.6 ns with the final error within 0.05 dB, the Cstart fault leaves the gain 4 dB short after 100 ns at fast_hot, the off current is 0.776 uA at fast_hot, the supply by hand matches the run, the loop's current steps show no overshoot, and the timer runs boost, precharge and bypass in order without overlap. The start-up's pull-up draws 1.7 to 4.1 uA while the cell runs, although the plan says the start-up draws none; that current is counted in idd.
 
 Cases from a review of the core as sized
 ----------------------------------------

@@ -160,7 +160,7 @@ Each stage's operating point follows from its current, the unit table and the fe
 
 The search moves the unit counts, the currents, RF1, RF2, the shunt resistor and the load length. It raises the least of five margins over every corner and crossing, each scaled by the step that the sizing counts as alike: S21 over 16 dB in 1.5 dB, S11 under -12 dB in 3 dB, NF under 3.2 dB in 0.5 dB, mu over 1.1 in 0.15 and the supply with 4 % of mismatch under 5.4 mA in 0.3 mA. So the gain that the cascade has to spare goes into margin everywhere else, and slow_hot, where the gain is least, holds the S21 margin as the plan's sizing corner. The supply counts both loads, the two reference units and the replica feed (design review R12), both beta multiplier branches, the output branch and the shift sink. The search is a deterministic coordinate search, so the same code writes the same file, and a test holds blocks/lna.toml equal to the generator's output.
 
-The bias cell's device sizes are set in waitlessrf/blocks/lna_bias.py. The sizing code solves Rref's length for a quarter of the unit current at tt on the simulated beta multiplier, and sizes Cstart for at least 80 % of the gate line's capacitance and Rf for a 25 MHz pole, both from the kit's values and the load units' simulated gate capacitance. ``python3 -m waitlessrf.blocks.lna budget`` prints at each locked corner and slow_hot the supply with every branch, counted and simulated, the wake-up budget, and at tt and slow_cold each mirror's share of the mismatch.
+The bias cell's device sizes are set in waitlessrf/blocks/lna_bias.py. The sizing code solves Rref's length for a quarter of the unit current at tt on the simulated beta multiplier, and sizes Cstart for at least 80 % of the gate line's capacitance and Rf for a 25 MHz pole, both from the kit's values and the load units' simulated gate capacitance. ``python3 -m waitlessrf.blocks.lna budget`` prints at each locked corner and slow_hot the supply with every branch, counted and simulated, the leakage of every off path, the wake-up budget, and at tt and slow_cold each mirror's share of the mismatch.
 
 The sizing predicts the figures below (``python3 -m waitlessrf.blocks.lna predict``), beside lna_core's schematic with the stand-in bias of the core's benches set to the sizing's current scale. A test holds S21, S11 and NF within 0.5 dB at slow_cold and slow_hot, and the collector voltages within 5 mV.
 

@@ -50,7 +50,8 @@ def test_filter_pole_by_hand(design, corners):
     rf = kit_models.rppd_ohms(typical, 1.0, float(fields["rf"]["l"].rstrip("u")), 27.0)
     cstart = kit_models.cmim_farads(typical, 25.0, 25.0) * fields["cstart"]["units"]
     load = design["stage1"]["load"]
-    gates = (design.load_units(1) + 1 + design.load_units(2)) * lna_bias.gate_unit_farads(2.75, 0.3, load["fingers"])
+    unit = lna_bias.gate_unit_farads(float(load["w"].rstrip("u")), float(load["l"].rstrip("u")), load["fingers"])
+    gates = (design.load_units(1) + 1 + design.load_units(2)) * unit
     assert cstart / (cstart + gates) >= lna_bias.CSTART_SHARE
     assert 1 / (2 * math.pi * rf * (cstart + gates)) == pytest.approx(25e6, rel=0.05)
 

@@ -168,15 +168,30 @@ def test_prediction_against_schematic(tmp_path, core_netlist, design, corners, n
         assert predicted[figure] == pytest.approx(measured[figure], abs=0.5), figure
 
 
+@pytest.fixture(scope="module")
+def core_branches(tmp_path_factory, core_netlist, design, corners):
+    """The core's branch bench with the stand-in at the sizing's current scale, run once a corner."""
+    runs = {}
+
+    def run(name):
+        if name not in runs:
+            corner = corners[name]
+            scale = {"reference_scale": design.current_scale(corner)}
+            result, measured = run_deck(tmp_path_factory.mktemp(f"branches_{name}"), ROOT / "benches" / "op_core.sp",
+                                        [core_netlist], corner, scale)
+            assert result.returncode == 0, result.stdout[-2000:]
+            runs[name] = measured
+        return runs[name]
+    return run
+
+
 @pytest.mark.parametrize("name", ["slow_cold", "fast_hot"])
-def test_operating_point_against_schematic(tmp_path, core_netlist, design, corners, name):
+def test_operating_point_against_schematic(core_branches, design, corners, name):
     """Collector voltages and the core's supply against the core's branch bench."""
     corner = corners[name]
     predicted = lna.predict(design, corner)
     supply = lna.supply_ma(design, corner)
-    scale = {"reference_scale": design.current_scale(corner)}
-    result, measured = run_deck(tmp_path / "branches", ROOT / "benches" / "op_core.sp", [core_netlist], corner, scale)
-    assert result.returncode == 0, result.stdout[-2000:]
+    measured = core_branches(name)
     for stage in (1, 2):
         assert measured[f"vc{stage}_v"] == pytest.approx(predicted[f"vc{stage}_v"], abs=0.005)
     core = supply["load1"] + supply["load2"] + supply["replica_feed"] + supply["reference_copy"]
@@ -188,12 +203,9 @@ def test_operating_point_against_schematic(tmp_path, core_netlist, design, corne
 # collector, because the shift device draws from it (doc/lna.rst, Sizing).
 @pytest.mark.parametrize("name", ["slow_cold", pytest.param("fast_hot", marks=pytest.mark.xfail(
     strict=True, reason="listed miss: the core's load loop leaves the first load 1.1 % under the sizing's current at fast_hot"))])
-def test_stage_currents_against_schematic(tmp_path, core_netlist, design, corners, name):
-    corner = corners[name]
-    predicted = lna.predict(design, corner)
-    scale = {"reference_scale": design.current_scale(corner)}
-    result, measured = run_deck(tmp_path / "branches", ROOT / "benches" / "op_core.sp", [core_netlist], corner, scale)
-    assert result.returncode == 0, result.stdout[-2000:]
+def test_stage_currents_against_schematic(core_branches, design, corners, name):
+    predicted = lna.predict(design, corners[name])
+    measured = core_branches(name)
     for stage in (1, 2):
         assert measured[f"stage{stage}_ma"] == pytest.approx(predicted[f"stage{stage}_ma"], rel=0.01)
     assert measured["replica_v"] == pytest.approx(measured["vc1_v"], abs=0.002)

@@ -596,8 +596,8 @@ BUDGET_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 
 def print_budget(design, build=ROOT / "build", out=sys.stdout):
-    """Per corner, the supply with every branch, each mirror's mismatch share and the wake-up budget, from the
-    schematic of build/ (architecture, Bias cell; design review R12, R13)."""
+    """Per corner, the supply with every branch, the leakage of every off path, each mirror's mismatch share and
+    the wake-up budget, from the schematic of build/ (architecture, Bias cell; design review R12 to R14)."""
     write_netlists(design, build)
     cells = [build / "lna_core" / "lna_core.spice", build / "lna_bias" / "lna_bias.spice", build / "lna" / "lna.spice"]
     folder = kit_models._folder()
@@ -618,6 +618,13 @@ def print_budget(design, build=ROOT / "build", out=sys.stdout):
         for branch, value in simulated.items():
             print(f"| {branch} | {counted[branch]:.3f} mA | {value:.3f} mA |", file=out)
         print(f"| start-up pull-up | | {abs(measured['startup_ua']) / 1e3:.4f} mA |", file=out)
+
+        result = ngspice.run_bench(folder / f"off_{name}", ROOT / "benches" / "off_branches.sp", cells, corner)
+        leakage = {key: float(value) for key, value in ngspice.PRINTED.findall(result.stdout)}
+        if "idd_off_na" not in leakage:
+            raise DesignError(f"off_branches at {name} printed no idd_off_na\n{result.stdout[-1500:]}")
+        print(f"\nleakage with en low at {name}: " + ", ".join(f"{key.removesuffix('_na')} {value:.3g} nA" for key, value in leakage.items()),
+              file=out)
 
         result = ngspice.run_bench(folder / f"t_amp_{name}", ROOT / "benches" / "t_amp.sp", cells[:1], corner)
         t_amp = figures.reader("t_amp")(folder / f"t_amp_{name}")["t_amp_ns"]

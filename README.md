@@ -26,7 +26,7 @@ lna is the amplifier with its switchable bias. lna_core holds two shunt-feedback
 |---|---|
 | `python3 -m waitlessrf.blocks.lna size` | sizes the cascade and the bias cell, writes blocks/lna.toml and prints the predicted figures and supply branches |
 | `python3 -m waitlessrf.blocks.lna bias` | sizes the bias cell for the core of blocks/lna.toml and writes the file back |
-| `python3 -m waitlessrf.blocks.lna budget` | prints the supply with every branch, the wake-up budget and each mirror's mismatch share per corner |
+| `python3 -m waitlessrf.blocks.lna budget` | prints the supply with every branch, the leakage of every off path, the wake-up budget and each mirror's mismatch share per corner |
 | `python3 -m waitlessrf.blocks.lna predict` | prints the predicted figures of blocks/lna.toml at the locked corners and slow_hot |
 | `python3 -m waitlessrf.blocks.lna single` | sizes the best single stage with the same code and prints its figures |
 | `python3 -m waitlessrf.blocks.lna netlist` | writes the netlists of lna, lna_core and lna_bias, the core benches' stand-in and the wake bench's schedule into build/ (part of `make`) |
