@@ -127,7 +127,8 @@ def test_off_against_branches(tmp_path, lna_netlists, corners):
     assert sum(listed) + branches["rest_na"] == pytest.approx(branches["idd_off_na"], rel=1e-6)
 
 
-def test_wake_deck_runs_to_the_schedule_end():
+def test_wake_deck_runs_to_the_schedule_end(lna_netlists):
+    assert (lna_netlists[2].parent / "wake_schedule.spice").read_text() == wake.schedule_text()
     text = (ROOT / "benches" / "wake.sp").read_text()
     stop = re.search(r"(?m)^tran \S+ (\S+)n ", text)
     assert stop and float(stop[1]) == pytest.approx(wake.stop_ns(), abs=1e-6)

@@ -317,14 +317,6 @@ def test_schedule_text():
     assert "\nRpace pace paced 100\nCpace paced 0 1p\n" in text
 
 
-def test_schedule_command(tmp_path):
-    path = tmp_path / "build" / "wake_schedule.spice"
-    command = subprocess.run([sys.executable, "-m", "waitlessrf.figures.wake", "schedule", str(path)], cwd=ROOT,
-                             capture_output=True, text=True, timeout=60)
-    assert command.returncode == 0, command.stderr
-    assert path.read_text() == schedule_text()
-
-
 def run_command(folder):
     return subprocess.run([sys.executable, "-m", "waitlessrf.figures", "wake", str(folder)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)

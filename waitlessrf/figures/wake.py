@@ -1,5 +1,3 @@
-import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -85,13 +83,6 @@ def schedule_text():
     ])
 
 
-def write_schedule(path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(schedule_text())
-    return path
-
-
 def resample(time, voltage, label, edge, path):
     """The run from the lead before the edge to the end of its window on a uniform grid of SAMPLE_NS."""
     start = (edge - LEAD_NS) * 1e-9
@@ -146,17 +137,3 @@ def wake_figures(folder):
     figures["settle_ns"] = max(settle.values())
     figures["final_error_db"] = max(final.values(), key=abs)
     return figures
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="waitlessrf.figures.wake")
-    commands = parser.add_subparsers(dest="command", required=True)
-    schedule = commands.add_parser("schedule", help="write the include file of en's schedule, the gate and the pacer")
-    schedule.add_argument("path", type=Path)
-    arguments = parser.parse_args(argv)
-    write_schedule(arguments.path)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
