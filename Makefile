@@ -60,6 +60,7 @@ build/layout/%.ok: build/$$*/$$*.gds requests/$$*.toml
 	$(PYTHON) -m waitlessrf.checks.guard_ring build/$*/$*.gds --ring $$kind
 	$(PYTHON) -m waitlessrf.checks.pin_grid build/$*/$*.gds
 	$(PYTHON) -m waitlessrf.checks.wide_metal build/$*/$*.gds
+	$(PYTHON) -m waitlessrf.checks.latch_up build/$*/$*.gds
 	touch $@
 
 pytest:

@@ -2,17 +2,12 @@ import sys
 
 import klayout.db as db
 
-from .layout import read_gds, region
+from .layout import ACTIV, CONT, NSD_BLOCK, NWELL, PSD, read_gds, region
 
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
-CONT = (6, 0)
-NSD_BLOCK = (7, 21)
 METAL1 = (8, 0)
-PSD = (14, 0)
 RES = (24, 0)
 TRANS = (26, 0)
-NWELL = (31, 0)
 MIM = (36, 0)
 POLYRES = (128, 0)
 

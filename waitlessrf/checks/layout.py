@@ -5,6 +5,13 @@ import klayout.db as db
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
+# front-end layers that more than one check reads
+ACTIV = (1, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+
 
 def read_top(path, error):
     """The layout of a GDS file and its single top cell; any other case raises `error`."""

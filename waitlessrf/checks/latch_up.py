@@ -1,0 +1,174 @@
+import math
+import sys
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .layout import ACTIV, CONT, NSD_BLOCK, NWELL, PSD, picometres_per_unit, read_gds, region, um
+
+PWELL_BLOCK = (46, 21)
+
+# LU.b of the kit's layout rules, section 7.2
+LIMIT_NM = 20_000
+
+# The tie grown by a polygon of this many sides inside or around the circle brackets the true distance
+# within 0.03 %, 6 nm at 20 um.
+SIDES = 128
+
+
+class LatchUpError(Exception):
+    pass
+
+
+@dataclass
+class Area:
+    box: db.DBox
+    point: db.DPoint
+    distance: float
+    bound: float
+
+
+def _disc(radius, outside):
+    """A polygon of SIDES vertices inside the circle of `radius`, or around it when `outside`."""
+    reach = radius / math.cos(math.pi / SIDES) if outside else radius
+    points = []
+    for k in range(SIDES):
+        angle = 2 * math.pi * k / SIDES
+        x, y = reach * math.cos(angle), reach * math.sin(angle)
+        if outside:
+            points.append(db.Point(math.copysign(math.ceil(abs(x)), x), math.copysign(math.ceil(abs(y)), y)))
+        else:
+            points.append(db.Point(int(x), int(y)))
+    return db.Polygon(points)
+
+
+class Ties:
+    def __init__(self, ties):
+        self.polygons = list(ties.each())
+        self.pieces = ties.decompose_convex_to_region()
+        self.edges = [edge for polygon in self.polygons for edge in polygon.each_edge()]
+
+        self.cache = {}
+
+    def grown(self, radius, outside=False):
+        key = (radius, outside)
+        if key not in self.cache:
+            self.cache[key] = self.pieces.minkowski_sum(_disc(radius, outside)) if radius > 0 else db.Region(self.pieces)
+        return self.cache[key]
+
+    def distance(self, point):
+        """Exact distance from a point to the nearest tie, zero inside one."""
+        if any(polygon.inside(point) for polygon in self.polygons):
+            return 0.0
+        return min(_segment_distance(point, edge) for edge in self.edges)
+
+
+def _segment_distance(point, edge):
+    ax, ay, bx, by = edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y
+    dx, dy = bx - ax, by - ay
+    length = dx * dx + dy * dy
+    t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - ax) * dx + (point.y - ay) * dy) / length))
+    return math.hypot(point.x - ax - t * dx, point.y - ay - t * dy)
+
+
+def _vertices(residue):
+    for polygon in residue.each():
+        yield from polygon.each_point_hull()
+        for hole in range(polygon.holes()):
+            yield from polygon.each_point_hole(hole)
+
+
+def _farthest(area, ties, ceiling):
+    """The point of `area` farthest from the ties, its exact distance and an upper bound on the
+    area's distance, in database units.
+
+    The farthest vertex is taken first and proved when the ties, grown by the inscribed polygon just
+    around that distance, cover the area. Otherwise a bisection finds the least such radius and the
+    farthest vertex of what is left uncovered just under it."""
+    point = max(_vertices(area), key=ties.distance)
+    distance = ties.distance(point)
+    radius = math.ceil(distance / math.cos(math.pi / SIDES)) + 1
+    if (area - ties.grown(radius)).is_empty():
+        return point, distance, radius
+    low, high = radius, ceiling
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (area - ties.grown(middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    point = max(_vertices(area - ties.grown(low)), key=ties.distance)
+    return point, max(distance, ties.distance(point)), high
+
+
+def measure(gds_path):
+    """Every N+ area outside NWell with the point farthest from a substrate tie, worst first."""
+    layout, top = read_gds(gds_path, LatchUpError)
+    picometres_per_unit(layout, gds_path, LatchUpError)
+    scale = layout.dbu
+    activ = region(layout, top, ACTIV)
+    if activ.is_empty():
+        return [], "has no Activ shapes"
+
+    # the kit's derivations: N+ is Activ without pSD or nSD:block, and the substrate is outside NWell and PWell:block
+    substrate_excluded = region(layout, top, NWELL) + region(layout, top, PWELL_BLOCK)
+    plus = region(layout, top, PSD)
+    n_areas = ((activ - plus - region(layout, top, NSD_BLOCK)) - substrate_excluded).merged()
+    if n_areas.is_empty():
+        return [], "has no N+ Activ outside NWell"
+    tie_region = ((activ & plus) - substrate_excluded).merged().interacting(region(layout, top, CONT))
+    if tie_region.is_empty():
+        raise LatchUpError(f"{n_areas.count()} N+ areas lie outside NWell and there is no substrate tie "
+                           f"(P+ Activ outside NWell with contacts)")
+
+    ties = Ties(tie_region)
+    extent = (n_areas + tie_region).bbox()
+    ceiling = math.ceil(math.hypot(extent.width(), extent.height()) / math.cos(math.pi / SIDES)) + 2
+    areas = []
+    for polygon in n_areas.each():
+        point, distance, bound = _farthest(db.Region(polygon), ties, ceiling)
+        areas.append(Area(polygon.bbox().to_dtype(scale), point.to_dtype(scale), distance * scale, bound * scale))
+    areas.sort(key=lambda area: -area.distance)
+    return areas, f"has {len(areas)} N+ areas outside NWell"
+
+
+def judge(areas):
+    """The areas that break the limit; one whose figure can't be told from the limit counts as breaking it."""
+    limit = LIMIT_NM / 1000
+    return [area for area in areas if area.distance > limit or area.bound > limit]
+
+
+def _place(area):
+    box = area.box
+    corners = ", ".join(um(round(value * 1e6)) for value in (box.left, box.bottom, box.right, box.top))
+    return (f"N+ area ({corners}) um reaches {area.distance:.3f} um from the nearest substrate tie "
+            f"at ({um(round(area.point.x * 1e6))}, {um(round(area.point.y * 1e6))}) um")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m waitlessrf.checks.latch_up GDS", file=sys.stderr)
+        return 2
+    path = argv[0]
+    try:
+        areas, summary = measure(path)
+    except LatchUpError as error:
+        print(f"latch-up check {path}: FAIL: {error}", file=sys.stderr)
+        return 1
+    limit = um(LIMIT_NM * 1000)
+    if not areas:
+        print(f"latch-up check {path}: {summary}, so LU.b has nothing to judge")
+        return 0
+    failing = judge(areas)
+    for area in failing:
+        undecided = "" if area.distance > LIMIT_NM / 1000 else f", undecided within {area.bound:.4f} um"
+        print(f"latch-up check {path}: FAIL: {_place(area)}, over {limit} um{undecided}", file=sys.stderr)
+    if failing:
+        return 1
+    print(f"latch-up check {path}: {summary}, all within {limit} um; worst: {_place(areas[0])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,7 +40,7 @@ The environment needs PDK_ROOT, with the kit in $PDK_ROOT/ihp-sg13g2. The Makefi
 | command | what it does |
 |---|---|
 | `make` | builds every view of every request into build/CELL/: the Magic Tcl script, GDS, SPICE and CDL netlists and the xschem symbol |
-| `make test` | runs pytest, the kit's KLayout LVS on every primitive except the spirals, the guard-ring, pin-grid and wide-metal checks on every cell, the ring check on the device-free rings, the spiral check on the spirals, and `signoff run` on signoff/primitives.toml and signoff/lna.toml, then prints signoff/pending |
+| `make test` | runs pytest, the kit's KLayout LVS on every primitive except the spirals, the guard-ring, pin-grid, wide-metal and latch-up checks on every cell, the ring check on the device-free rings, the spiral check on the spirals, and `signoff run` on signoff/primitives.toml and signoff/lna.toml, then prints signoff/pending |
 | `python3 -m waitlessrf.models.inductor requests/spiral_rsm.toml` | prints a spiral's Greenhouse and current-sheet inductance, resistance, capacitances, Q and self-resonance |
 
 ## Sign-off
