@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from waitlessrf.checks import latch_up
-from waitlessrf.checks.latch_up import Area, LatchUpError, judge, main, measure
+from waitlessrf.checks.latch_up import Area, judge, main, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tests" / "cases" / "latch_up" / "make_cases.py"
@@ -65,6 +65,15 @@ def test_only_the_area_past_the_limit_is_reported(cases, capsys):
     code, text = run(cases / "two_areas_one_past.gds", capsys)
     assert code == 1
     assert text.count("FAIL") == 1 and "(4, 0.5, 23, 1.5)" in text
+
+
+@pytest.mark.parametrize("name", ["two_areas_past_near_first", "two_areas_past_far_first"])
+def test_both_areas_past_the_limit_are_reported_worse_first(cases, capsys, name):
+    code, text = run(cases / f"{name}.gds", capsys)
+    lines = [line for line in text.splitlines() if "FAIL" in line]
+    assert code == 1 and len(lines) == 2
+    assert "(0.5, 4, 1.5, 26) um reaches 24.000 um" in lines[0]
+    assert "(4, 0.5, 23, 1.5) um reaches 21.000 um" in lines[1]
 
 
 def test_farthest_corner_by_hand(cases):
@@ -127,16 +136,21 @@ def test_undecided_figure_counts_as_failing():
     assert judge([undecided]) == [undecided]
 
 
-@pytest.mark.parametrize("outside", [False, True])
-def test_polygon_brackets_the_circle(outside):
+def test_polygon_lies_inside_the_circle():
     radius = 20_000
-    polygon = latch_up._disc(radius, outside)
-    distances = [math.hypot(point.x, point.y) for point in polygon.each_point_hull()]
-    if outside:
-        nearest_edge = min(abs(edge.distance(db.Point(0, 0))) for edge in polygon.each_edge())
-        assert nearest_edge >= radius
-    else:
-        assert max(distances) <= radius
+    polygon = latch_up._disc(radius)
+    assert max(math.hypot(point.x, point.y) for point in polygon.each_point_hull()) <= radius
+    nearest_edge = min(abs(edge.distance(db.Point(0, 0))) for edge in polygon.each_edge())
+    assert nearest_edge >= radius * math.cos(math.pi / latch_up.SIDES) - 2
+
+
+def test_undecided_area_is_reported(monkeypatch, cases, capsys):
+    # a bound just over the limit with a figure under it stands for an area that the bracket can't decide
+    def straddling(path):
+        return [Area(db.DBox(0, 0, 1, 1), db.DPoint(1, 1), 19.998, 20.004)], "has 1 N+ areas outside NWell"
+    monkeypatch.setattr(latch_up, "measure", straddling)
+    code, text = run(cases / "strip_just_inside.gds", capsys)
+    assert code == 1 and "can't be told from 20 um" in text
 
 
 def test_usage(capsys):

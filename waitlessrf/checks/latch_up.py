@@ -11,7 +11,7 @@ PWELL_BLOCK = (46, 21)
 # LU.b of the kit's layout rules, section 7.2
 LIMIT_NM = 20_000
 
-# The tie grown by a polygon of this many sides inside or around the circle brackets the true distance
+# The tie grown by a polygon of this many sides inscribed in a circle brackets the true distance
 # within 0.03 %, 6 nm at 20 um.
 SIDES = 128
 
@@ -28,17 +28,12 @@ class Area:
     bound: float
 
 
-def _disc(radius, outside):
-    """A polygon of SIDES vertices inside the circle of `radius`, or around it when `outside`."""
-    reach = radius / math.cos(math.pi / SIDES) if outside else radius
+def _disc(radius):
+    """A polygon of SIDES vertices inside the circle of `radius`, its vertices rounded inward."""
     points = []
     for k in range(SIDES):
         angle = 2 * math.pi * k / SIDES
-        x, y = reach * math.cos(angle), reach * math.sin(angle)
-        if outside:
-            points.append(db.Point(math.copysign(math.ceil(abs(x)), x), math.copysign(math.ceil(abs(y)), y)))
-        else:
-            points.append(db.Point(int(x), int(y)))
+        points.append(db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
     return db.Polygon(points)
 
 
@@ -47,14 +42,12 @@ class Ties:
         self.polygons = list(ties.each())
         self.pieces = ties.decompose_convex_to_region()
         self.edges = [edge for polygon in self.polygons for edge in polygon.each_edge()]
-
         self.cache = {}
 
-    def grown(self, radius, outside=False):
-        key = (radius, outside)
-        if key not in self.cache:
-            self.cache[key] = self.pieces.minkowski_sum(_disc(radius, outside)) if radius > 0 else db.Region(self.pieces)
-        return self.cache[key]
+    def grown(self, radius):
+        if radius not in self.cache:
+            self.cache[radius] = self.pieces.minkowski_sum(_disc(radius)) if radius > 0 else db.Region(self.pieces)
+        return self.cache[radius]
 
     def distance(self, point):
         """Exact distance from a point to the nearest tie, zero inside one."""
@@ -162,8 +155,11 @@ def main(argv=None):
         return 0
     failing = judge(areas)
     for area in failing:
-        undecided = "" if area.distance > LIMIT_NM / 1000 else f", undecided within {area.bound:.4f} um"
-        print(f"latch-up check {path}: FAIL: {_place(area)}, over {limit} um{undecided}", file=sys.stderr)
+        if area.distance > LIMIT_NM / 1000:
+            verdict = f"over {limit} um"
+        else:
+            verdict = f"and its bound of {area.bound:.4f} um can't be told from {limit} um"
+        print(f"latch-up check {path}: FAIL: {_place(area)}, {verdict}", file=sys.stderr)
     if failing:
         return 1
     print(f"latch-up check {path}: {summary}, all within {limit} um; worst: {_place(areas[0])}")

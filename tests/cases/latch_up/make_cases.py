@@ -37,6 +37,8 @@ CASES = {
     "two_areas_near_first": ORIGIN_TIE + n_plus(4, 0.5, 14, 1.5) + n_plus(0.5, 4, 1.5, 19),
     "two_areas_far_first": ORIGIN_TIE + n_plus(0.5, 4, 1.5, 19) + n_plus(4, 0.5, 14, 1.5),
     "two_areas_one_past": ORIGIN_TIE + n_plus(4, 0.5, 23, 1.5) + n_plus(0.5, 4, 1.5, 19),
+    "two_areas_past_near_first": ORIGIN_TIE + n_plus(4, 0.5, 23, 1.5) + n_plus(0.5, 4, 1.5, 26),
+    "two_areas_past_far_first": ORIGIN_TIE + n_plus(0.5, 4, 1.5, 26) + n_plus(4, 0.5, 23, 1.5),
     "corner_by_hand": ORIGIN_TIE + n_plus(10, 5, 14, 9),
     "middle_between_ties_inside": tie(0, 0, 2, 2) + tie(40, 0, 42, 2) + n_plus(4, 0.5, 38, 1.5),
     "middle_between_ties_past": tie(0, 0, 2, 2) + tie(44, 0, 46, 2) + n_plus(4, 0.5, 42, 1.5),
