@@ -170,11 +170,11 @@ The layout checks run on every cell (``make layout``).
    * - latch-up (waitlessrf/checks/latch_up.py)
      - every point of every N+ area outside NWell lies within 20 um of a substrate tie, the kit's LU.b
 
-The latch-up check takes its layers from the derivations of the kit's KLayout DRC deck, which sets LU.b of the kit's layout rules (section 7.2 Latch-up Guidelines) as the maximum space from any portion of N+ Activ inside PWell to a pSD-PWell tie. In the deck's derivations N+ Activ is Activ without pSD or nSD:block, and PWell is what lies outside NWell and PWell:block. Each merged N+ area there is judged, so a MOS device's source, drain and channel form one area, and the npn13G2's N+ Activ counts as the deck counts it. A substrate tie is P+ Activ (Activ with pSD) in PWell that touches a contact. The deck's tie needs no contact, but a tie without one does not hold the substrate, so the check is stricter there. N+ inside NWell, such as an ntap ring, is not judged. DigiSub is not read, because no cell uses it.
+The latch-up check takes its layers from the derivations of the kit's KLayout DRC deck, which sets LU.b of the kit's layout rules (section 7.2 Latch-up Guidelines) as the maximum space from any portion of N+ Activ inside PWell to a pSD-PWell tie. In the deck's derivations N+ Activ is Activ without pSD or nSD:block, and PWell is what lies outside NWell and PWell:block. Each merged N+ area there is judged, so a MOS device's source, drain and channel form one area, and the npn13G2's N+ Activ counts as the deck counts it. A substrate tie is P+ Activ (Activ with pSD) in PWell with a contact inside it. The deck's tie needs no contact, but a tie without one does not hold the substrate, so the check is stricter there. N+ inside NWell, such as an ntap ring, is not judged. DigiSub is not read, because no cell uses it.
 
-The kit's deck grows the ties by 20 um and flags only N+ areas that do not touch the grown ties at all, so a long strip with a tie at one end passes there. The check measures true distance instead. For each area it takes the vertex farthest from the nearest tie by exact point-to-edge distance, and proves it by growing the ties with a 128-sided polygon inscribed in a circle just larger than that distance, which must cover the area. Where the farthest point lies inside the area, as midway between two ties, a bisection on the radius finds it. The figure is bracketed within 0.03 %, 6 nm at 20 um, and an area whose bracket straddles 20 um fails as undecided. The report names each area past 20 um with its farthest point and distance, and on a pass the worst area of the cell. A cell without N+ in the substrate passes with that said, and N+ without any tie fails.
+The kit's deck grows the ties by 20 um and flags only N+ areas that do not touch the grown ties at all, so a long strip with a tie at one end passes there. The check measures true distance instead. For each area it takes the vertex farthest from the nearest tie by exact point-to-edge distance, and proves it by growing the ties with a 128-sided polygon inscribed in a circle just larger than that distance, which must cover the area. Where the farthest point lies inside the area, as midway between two ties, a bisection on the radius finds it. The figure is bracketed within 0.03 %, 6 nm at 20 um. An area whose bracket straddles 20 um is tried again with the ties grown by exactly 20 um, first with the same polygon and then with one of 2048 sides, and fails as undecided if neither covers it. A strip that ends exactly 20 um from a tie's edge therefore passes, while a corner exactly 20 um from a tie's corner, which no inscribed polygon reaches, fails as undecided. That case is a listed miss in the tests. The run time grows with the number of areas times the number of ties where the farthest points lie inside the areas, about 55 s for 196 such areas on one core in a synthetic grid of N+ squares between ties, and stays under 10 s for 400 areas decided at their corners. The report names each area past 20 um with its farthest point and distance, and on a pass the worst area of the cell. A cell without N+ in the substrate passes with that said, and N+ without any tie fails.
 
-The cases in tests/cases/latch_up/make_cases.py cover a strip 50 nm past and 50 nm inside the limit, two areas in both orders, a farthest point between two ties, a tie in a well and a tie without contact that do not count, and one corner whose distance the test works out by hand. The kit's deck, run once with ``run_drc.py --table=latchup``, passes the 20.05 um strip and a 38 um strip that touches its tie, both of which this check fails, and flags a strip that lies wholly 23 um from its tie.
+The cases in tests/cases/latch_up/make_cases.py cover a strip 50 nm past and 50 nm inside the limit, two areas in both orders, a farthest point between two ties, a tie in a well, a tie without contact and a tie whose contact only touches its edge from outside, none of which count, a strip exactly at the limit, and one corner whose distance the test works out by hand. The kit's deck, run once with ``run_drc.py --table=latchup``, passes the 20.05 um strip and a 38 um strip that touches its tie, both of which this check fails, and flags a strip that lies wholly 23 um from its tie.
 
 On the committed cells (``make layout`` on commit 21a824e with this check added), the worst distance is 17.62 um, in hbt_array_24 and its pair, at a point near the middle of the array. The 12-unit arrays and hbt_pair_1to8 reach 10.52 um, the mirrors 3.1 um. Capacitor, resistor, spiral and PMOS cells have no N+ in the substrate. An HBT array much larger than 24 units needs ties inside its ring.
 

@@ -39,6 +39,17 @@ def test_strip_at_the_limit(cases, capsys, name, code, distance):
     assert run(cases / f"{name}.gds", capsys)[0] == code
 
 
+def test_strip_exactly_at_the_limit_passes(cases, capsys):
+    assert run(cases / "strip_at_limit.gds", capsys)[0] == 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a corner exactly 20 um from a tie corner can't be told "
+                                       "from the limit by an inscribed polygon, so it fails as undecided")
+def test_corner_exactly_at_the_limit_passes(cases, capsys):
+    # the farthest corner (14, 18) lies 12 and 16 um from the tie's corner (2, 2)
+    assert run(cases / "corner_at_limit.gds", capsys)[0] == 0
+
+
 def test_long_strip_touching_its_tie_fails(cases, capsys):
     # the kit's LU.b passes this strip, because part of it lies within 20 um of the tie
     code, text = run(cases / "strip_touching_tie.gds", capsys)
@@ -54,7 +65,7 @@ def test_strip_wholly_apart_fails(cases, capsys):
 @pytest.mark.parametrize("name", ["two_areas_near_first", "two_areas_far_first"])
 def test_worse_of_two_areas_is_named(cases, capsys, name):
     areas, summary = measure(cases / f"{name}.gds")
-    assert summary == "has 2 N+ areas outside NWell"
+    assert summary == "has 2 N+ areas in the substrate"
     assert [round(area.distance, 3) for area in areas] == [17.0, 12.0]
     code, text = run(cases / f"{name}.gds", capsys)
     assert code == 0
@@ -101,9 +112,19 @@ def test_tie_that_does_not_count(cases, capsys, name):
     assert code == 1 and "reaches 28.000 um" in text
 
 
+def test_contact_touching_a_tie_from_outside_does_not_count(cases, capsys):
+    code, text = run(cases / "contact_outside_tie.gds", capsys)
+    assert code == 1 and "reaches 38.000 um" in text
+
+
+def test_empty_top_cell_fails(cases, capsys):
+    code, text = run(cases / "empty.gds", capsys)
+    assert code == 1 and "is empty" in text
+
+
 def test_n_plus_inside_a_well_is_not_judged(cases, capsys):
     code, text = run(cases / "n_plus_in_well.gds", capsys)
-    assert code == 0 and "has no N+ Activ outside NWell" in text
+    assert code == 0 and "has no N+ Activ in the substrate" in text
 
 
 def test_layout_without_activ_passes_and_says_so(cases, capsys):
@@ -147,7 +168,7 @@ def test_polygon_lies_inside_the_circle():
 def test_undecided_area_is_reported(monkeypatch, cases, capsys):
     # a bound just over the limit with a figure under it stands for an area that the bracket can't decide
     def straddling(path):
-        return [Area(db.DBox(0, 0, 1, 1), db.DPoint(1, 1), 19.998, 20.004)], "has 1 N+ areas outside NWell"
+        return [Area(db.DBox(0, 0, 1, 1), db.DPoint(1, 1), 19.998, 20.004)], "has 1 N+ area in the substrate"
     monkeypatch.setattr(latch_up, "measure", straddling)
     code, text = run(cases / "strip_just_inside.gds", capsys)
     assert code == 1 and "can't be told from 20 um" in text

@@ -12,8 +12,10 @@ PWELL_BLOCK = (46, 21)
 LIMIT_NM = 20_000
 
 # The tie grown by a polygon of this many sides inscribed in a circle brackets the true distance
-# within 0.03 %, 6 nm at 20 um.
+# within 0.03 %, 6 nm at 20 um. An area inside that band is tried once more at the limit with the finer
+# polygon, whose band is under the database unit.
 SIDES = 128
+FINE_SIDES = 2048
 
 
 class LatchUpError(Exception):
@@ -28,11 +30,11 @@ class Area:
     bound: float
 
 
-def _disc(radius):
-    """A polygon of SIDES vertices inside the circle of `radius`, its vertices rounded inward."""
+def _disc(radius, sides=SIDES):
+    """A polygon inside the circle of `radius`, its vertices rounded inward."""
     points = []
-    for k in range(SIDES):
-        angle = 2 * math.pi * k / SIDES
+    for k in range(sides):
+        angle = 2 * math.pi * k / sides
         points.append(db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
     return db.Polygon(points)
 
@@ -42,12 +44,20 @@ class Ties:
         self.polygons = list(ties.each())
         self.pieces = ties.decompose_convex_to_region()
         self.edges = [edge for polygon in self.polygons for edge in polygon.each_edge()]
-        self.cache = {}
 
-    def grown(self, radius):
-        if radius not in self.cache:
-            self.cache[radius] = self.pieces.minkowski_sum(_disc(radius)) if radius > 0 else db.Region(self.pieces)
-        return self.cache[radius]
+    def near(self, area, radius):
+        """The ties that can reach into `area` within `radius`."""
+        return self.pieces.interacting(db.Region(area.bbox().enlarged(radius + 1, radius + 1)))
+
+    def covers(self, area, radius, sides=SIDES):
+        """True when the ties, grown by the inscribed polygon of `radius`, cover the area."""
+        pieces = self.near(area, radius)
+        grown = pieces.minkowski_sum(_disc(radius, sides)) if radius > 0 else pieces
+        return (area - grown).is_empty()
+
+    def uncovered(self, area, radius):
+        pieces = self.near(area, radius)
+        return area - (pieces.minkowski_sum(_disc(radius)) if radius > 0 else pieces)
 
     def distance(self, point):
         """Exact distance from a point to the nearest tie, zero inside one."""
@@ -71,7 +81,7 @@ def _vertices(residue):
             yield from polygon.each_point_hole(hole)
 
 
-def _farthest(area, ties, ceiling):
+def _farthest(area, ties, ceiling, limit):
     """The point of `area` farthest from the ties, its exact distance and an upper bound on the
     area's distance, in database units.
 
@@ -81,24 +91,33 @@ def _farthest(area, ties, ceiling):
     point = max(_vertices(area), key=ties.distance)
     distance = ties.distance(point)
     radius = math.ceil(distance / math.cos(math.pi / SIDES)) + 1
-    if (area - ties.grown(radius)).is_empty():
-        return point, distance, radius
-    low, high = radius, ceiling
-    while high - low > 1:
-        middle = (low + high) // 2
-        if (area - ties.grown(middle)).is_empty():
-            high = middle
-        else:
-            low = middle
-    point = max(_vertices(area - ties.grown(low)), key=ties.distance)
-    return point, max(distance, ties.distance(point)), high
+    if ties.covers(area, radius):
+        high = radius
+    else:
+        low, high = radius, ceiling
+        while high - low > 1:
+            middle = (low + high) // 2
+            if ties.covers(area, middle):
+                high = middle
+            else:
+                low = middle
+        point = max(_vertices(ties.uncovered(area, low)), key=ties.distance)
+        distance = max(distance, ties.distance(point))
+
+    # an area within the limit whose bound lies past it is tried at the limit itself
+    if distance <= limit < high and (ties.covers(area, limit) or ties.covers(area, limit, FINE_SIDES)):
+        high = limit
+    return point, distance, high
 
 
 def measure(gds_path):
     """Every N+ area outside NWell with the point farthest from a substrate tie, worst first."""
     layout, top = read_gds(gds_path, LatchUpError)
-    picometres_per_unit(layout, gds_path, LatchUpError)
+    picometres = picometres_per_unit(layout, gds_path, LatchUpError)
+    if top.bbox().empty():
+        raise LatchUpError(f"top cell {top.name} is empty")
     scale = layout.dbu
+    limit = LIMIT_NM * 1000 // picometres
     activ = region(layout, top, ACTIV)
     if activ.is_empty():
         return [], "has no Activ shapes"
@@ -108,21 +127,24 @@ def measure(gds_path):
     plus = region(layout, top, PSD)
     n_areas = ((activ - plus - region(layout, top, NSD_BLOCK)) - substrate_excluded).merged()
     if n_areas.is_empty():
-        return [], "has no N+ Activ outside NWell"
-    tie_region = ((activ & plus) - substrate_excluded).merged().interacting(region(layout, top, CONT))
+        return [], "has no N+ Activ in the substrate"
+
+    # a contact counts only inside its tie, not one that touches the tie's edge from outside
+    p_substrate = ((activ & plus) - substrate_excluded).merged()
+    tie_region = p_substrate.interacting(region(layout, top, CONT).inside(p_substrate))
     if tie_region.is_empty():
-        raise LatchUpError(f"{n_areas.count()} N+ areas lie outside NWell and there is no substrate tie "
-                           f"(P+ Activ outside NWell with contacts)")
+        raise LatchUpError(f"{n_areas.count()} N+ Activ areas lie in the substrate and there is no substrate tie "
+                           f"(P+ Activ outside NWell with a contact inside it)")
 
     ties = Ties(tie_region)
     extent = (n_areas + tie_region).bbox()
     ceiling = math.ceil(math.hypot(extent.width(), extent.height()) / math.cos(math.pi / SIDES)) + 2
     areas = []
     for polygon in n_areas.each():
-        point, distance, bound = _farthest(db.Region(polygon), ties, ceiling)
+        point, distance, bound = _farthest(db.Region(polygon), ties, ceiling, limit)
         areas.append(Area(polygon.bbox().to_dtype(scale), point.to_dtype(scale), distance * scale, bound * scale))
     areas.sort(key=lambda area: -area.distance)
-    return areas, f"has {len(areas)} N+ areas outside NWell"
+    return areas, f"has {len(areas)} N+ {'area' if len(areas) == 1 else 'areas'} in the substrate"
 
 
 def judge(areas):
@@ -134,8 +156,8 @@ def judge(areas):
 def _place(area):
     box = area.box
     corners = ", ".join(um(round(value * 1e6)) for value in (box.left, box.bottom, box.right, box.top))
-    return (f"N+ area ({corners}) um reaches {area.distance:.3f} um from the nearest substrate tie "
-            f"at ({um(round(area.point.x * 1e6))}, {um(round(area.point.y * 1e6))}) um")
+    return (f"N+ area ({corners}) um reaches {area.distance:.3f} um from the nearest substrate tie, "
+            f"farthest at ({um(round(area.point.x * 1e6))}, {um(round(area.point.y * 1e6))}) um")
 
 
 def main(argv=None):

@@ -32,6 +32,8 @@ ORIGIN_TIE = tie(0, 0, 2, 2)
 CASES = {
     "strip_just_past": ORIGIN_TIE + n_plus(4, 0.5, 22.05, 1.5),
     "strip_just_inside": ORIGIN_TIE + n_plus(4, 0.5, 21.95, 1.5),
+    "strip_at_limit": ORIGIN_TIE + n_plus(4, 0.5, 22, 1.5),
+    "corner_at_limit": ORIGIN_TIE + n_plus(10, 14, 14, 18),
     "strip_touching_tie": ORIGIN_TIE + n_plus(2, 0.5, 40, 1.5),
     "strip_apart": ORIGIN_TIE + n_plus(25, 0.5, 30, 1.5),
     "two_areas_near_first": ORIGIN_TIE + n_plus(4, 0.5, 14, 1.5) + n_plus(0.5, 4, 1.5, 19),
@@ -44,9 +46,12 @@ CASES = {
     "middle_between_ties_past": tie(0, 0, 2, 2) + tie(44, 0, 46, 2) + n_plus(4, 0.5, 42, 1.5),
     "tie_in_well_ignored": ORIGIN_TIE + n_plus(4, 0.5, 30, 1.5) + tie(31, 0, 33, 2) + well(30.5, -1, 34, 3),
     "tie_without_contact_ignored": ORIGIN_TIE + n_plus(4, 0.5, 30, 1.5) + tie(31, 0, 33, 2, contact=False),
+    "contact_outside_tie": ORIGIN_TIE + n_plus(4, 0.5, 40, 1.5) + tie(41, 0, 43, 2, contact=False)
+    + [(CONT, (43, 0.92, 43.16, 1.08))],
     "n_plus_in_well": ORIGIN_TIE + n_plus(40, 0.5, 50, 1.5) + well(39, -1, 51, 3),
     "no_tie": n_plus(4, 0.5, 10, 1.5),
     "no_activ": [(METAL1, (0, 0, 10, 10))],
+    "empty": [],
 }
 
 
