@@ -64,7 +64,7 @@ build/layout/%.ok: build/$$*/$$*.gds requests/$$*.toml
 	touch $@
 
 pytest:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n 2 --dist loadgroup
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,4 +1,4 @@
-lna gain at 4 GHz after each rising edge of en, first from the DC off point and then after sleeps of 10 ns to 10 us
+lna gain at 4 GHz after the rising edge of en from the DC off point
 
 .include build/lna/wake_schedule.spice
 
@@ -11,7 +11,7 @@ Xdut rfin rfout en vdd 0 lna
 Vselect select 0 1
 Ben en 0 V = v(select) > 0.5 ? v(vdd) : v(schedule)
 
-* the tone is gated on around each window and off in sleeps, so that the sleeps take a free time step
+* the tone is gated on around the window
 Vac source 0 dc 0 ac 1
 Btone drive source V = v(gate) * {tone_emf} * sin(2 * pi * 4e9 * time)
 Rsource drive rfin 50
@@ -26,7 +26,7 @@ wrdata wake_ac.txt v(rfout)
 
 * the transient starts from its own operating point with en low
 alter vselect dc = 0
-tran 5p 11611n 0 100n
+tran 5p 101n 0 100n
 let points = length(time)
 echo "points = $&points"
 wrdata wake.txt v(rfout)

@@ -94,7 +94,7 @@ A second review, made by reading the plan, raised three cases. Each case was wor
    * - The wake bench applies one edge from the settled off state. After a short sleep the core's gate lines float with part of their charge, so the start-up may inject nothing, and the boost timer may not have reset. A core NMOS of W/L 400 at 50 uA carries about 1.0 % of its current at 27 C and 0.25 % at slow_cold when its line is 150 mV low, and without the boost R4's slewing returns.
      - high
      - With en low, the core's gate lines, the start-up's sense node and the boost timer are driven to defined off states.
-     - The wake bench prints settle_ns after the first edge and after sleeps of 10 ns, 100 ns, 1 us and 10 us, and the wake_up row judges every value.
+     - The wake bench prints settle_ns after the first edge and the locked wake_up row judges it. The wake_sleeps bench prints it after sleeps of 10 ns, 100 ns, 1 us and 10 us, and the project's wake_after_sleep row holds the longest of them to the same 50 ns at every corner of signoff/lna.toml.
 
 These cases put rules on the parts not yet built.
 
@@ -104,8 +104,8 @@ The LNA core and its sizing
 The bias cell
    The load mirror's reference carries the scaled Iref at a drain held at the replica's voltage, set by a loop and never by a diode-connected PMOS. The loop's start-up, settling and phase margin are designed with Rf and Cstart on the gate line, and its settling is a term of the wake budget. With en low every node of the core, the start-up and the boost is held in a defined off state, so that a wake after any sleep meets the 50 ns row.
 
-The wake bench
-   The bench applies the first edge from the DC off point, then takes en low and high again after each sleep of the sweep, and prints settle_ns for every rising edge.
+The wake benches
+   The wake bench applies the first edge from the DC off point. The wake_sleeps bench then takes en low and high again after each sleep of the sweep, and prints settle_ns for every rising edge after a sleep.
 
 The two-stage cascade
 ---------------------

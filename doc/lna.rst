@@ -1162,8 +1162,11 @@ Each bench is a plain ngspice deck in benches/, fed from {vdd}. The row benches 
      - operating point with en low
      - idd_off_ua
    * - wake
-     - ``.ac`` at 4 GHz with en high, then one transient of 11.6 us with en rising at 1 ns from the DC off point and again after sleeps of 10 ns, 100 ns, 1 us and 10 us, each followed by a window of 100 ns with a -60 dBm tone at 4 GHz
-     - settle_ns, the longest of the five, and for each edge settle_LABEL_ns and final_error_LABEL_db, and final_error_db, the final window error of largest magnitude
+     - ``.ac`` at 4 GHz with en high, then a transient of 101 ns with en rising at 1 ns from the DC off point, followed by a window of 100 ns with a -60 dBm tone at 4 GHz
+     - settle_ns and final_error_db of that edge
+   * - wake_sleeps
+     - ``.ac`` at 4 GHz with en high, then a transient of 11.6 us with en rising at 1 ns from the DC off point and again after sleeps of 10 ns, 100 ns, 1 us and 10 us, each edge followed by a window of 100 ns. The tone is on in the four windows after a sleep.
+     - settle_ns, the longest of the four, final_error_db, the final window error of largest magnitude, and for each edge settle_LABEL_ns and final_error_LABEL_db
    * - t_amp
      - lna_core alone with the stand-in: ``.ac`` at 4 GHz and a 60 ns transient at a 5 ps step, the load gate stepped ideally and the precharge pulse at 1 ns
      - t_amp_ns, final_error_db
@@ -1177,6 +1180,6 @@ Each bench is a plain ngspice deck in benches/, fed from {vdd}. The row benches 
      - sp with 10 fF from base to collector of each stage, likewise
      - as sp
 
-The wake bench gates its tone on 2 ns before each rising edge and off at the end of each window, and a 28 GHz sine on an isolated RC, gated with the tone, holds ngspice's step near 5 ps inside the windows through its truncation-error control, while the sleeps take a free step (design review R19). A breakpoint grid would do the same with 1.6 times the points, because ngspice cuts its step to a tenth at every breakpoint. The reader interpolates each window onto a 5 ps grid and refuses a step over 10 ps. A run takes about 109,000 points, against 2.3 million at a fixed 5 ps step.
+The wake benches gate their tone on 2 ns before each rising edge that they read and off at the end of its window, and a 28 GHz sine on an isolated RC, gated with the tone, holds ngspice's step near 5 ps inside those windows through its truncation-error control, while the sleeps take a free step (design review R19). A breakpoint grid would do the same with 1.6 times the points, because ngspice cuts its step to a tenth at every breakpoint. The reader interpolates each window onto a 5 ps grid and refuses a step over 10 ps. The locked wake_up row reads the first edge from the wake bench, and the project's wake_after_sleep row, with the same 50 ns bound, reads the longest settling after a sleep from wake_sleeps. The wake_sleeps bench wakes the amplifier once without the tone, so that its first sleep follows 100 ns of operation as the others do, and leaves that edge to the wake bench. The fault that enlarges Cstart fails wake_up and so runs the wake bench alone.
 
-CI runs sp, noise, op, off, wake and t_amp at the four corners of signoff/lna.toml, and sp and op over 20 fixed-seed samples at tt.
+CI runs sp, noise, op, off, wake, wake_sleeps and t_amp at the four corners of signoff/lna.toml, and sp and op over 20 fixed-seed samples at tt.

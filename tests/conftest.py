@@ -1,4 +1,7 @@
+import os
 import re
+import shutil
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -19,13 +22,41 @@ def run_deck(folder, deck, cells, corner, params=None):
 @pytest.fixture(scope="session")
 def lna_netlists():
     """The cell netlists of lna, lna_core and lna_bias, written from blocks/lna.toml into build/, with the core
-    benches' stand-in and the wake bench's schedule beside them."""
+    benches' stand-in and the wake benches' schedules beside them."""
     from waitlessrf.blocks import lna
 
-    build = lna.write_netlists(lna.load())
+    # Each pytest worker writes these files while another may be running a deck that includes them, so each is
+    # written beside its place and renamed over it, and a reader sees the old file or the new one whole.
+    build = ROOT / "build"
+    build.mkdir(exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix="lna_netlists_", dir=build))
+    try:
+        lna.write_netlists(lna.load(), staging)
+        for written in sorted(staging.rglob("*")):
+            if written.is_file():
+                target = build / written.relative_to(staging)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                os.replace(written, target)
+    finally:
+        shutil.rmtree(staging)
     return [build / "lna_core" / "lna_core.spice", build / "lna_bias" / "lna_bias.spice", build / "lna" / "lna.spice"]
 
 
 @pytest.fixture(scope="session")
 def core_netlist(lna_netlists):
     return lna_netlists[0]
+
+
+@pytest.fixture(scope="session")
+def bench_runs(tmp_path_factory):
+    """Bench runs that more than one test reads, run once a session each. The tests only read the folder."""
+    runs = {}
+
+    def run(bench, cells, corner, params=None):
+        key = (bench, tuple(str(cell) for cell in cells), corner, tuple(sorted((params or {}).items())))
+        if key not in runs:
+            folder = tmp_path_factory.mktemp(f"{bench}_{corner.name}")
+            result, figures = run_deck(folder, ROOT / "benches" / f"{bench}.sp", cells, corner, params)
+            runs[key] = folder, result, figures
+        return runs[key]
+    return run

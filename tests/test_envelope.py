@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import run_deck
 from waitlessrf.blocks.kit_models import corners
 from waitlessrf.figures import FigureError, read_vectors
 from waitlessrf.figures.envelope import (EDGE_NS, STEP_NS, TOLERANCE_DB, TONE_EMF, TONE_HZ, WINDOW_NS,
@@ -193,20 +192,20 @@ def test_command(tmp_path):
     assert printed["t_amp_ns"] == pytest.approx(exponential_crossing(2.0), abs=STEP_NS)
 
 
-@pytest.mark.parametrize("corner", ["slow_cold", "fast_hot"])
-def test_bench(tmp_path, core_netlist, corner):
+@pytest.mark.parametrize("corner", [pytest.param("slow_cold", marks=pytest.mark.xdist_group("t_amp_slow_cold")), "fast_hot"])
+def test_bench(bench_runs, core_netlist, corner):
     """The run starts with the amplifier off and ends at the gain of the ac analysis."""
     corner = corners("signoff/lna.limits.toml", "signoff/lna.toml")[corner]
-    result, _ = run_deck(tmp_path, ROOT / "benches" / "t_amp.sp", [core_netlist], corner)
+    folder, result, _ = bench_runs("t_amp", [core_netlist], corner)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    time, (voltage,) = read_vectors(tmp_path / "t_amp.txt", 1, False)
-    frequency, (vout,) = read_vectors(tmp_path / "t_amp_ac.txt", 1, True)
+    time, (voltage,) = read_vectors(folder / "t_amp.txt", 1, False)
+    frequency, (vout,) = read_vectors(folder / "t_amp_ac.txt", 1, True)
     assert frequency[0] == pytest.approx(TONE_HZ, abs=1)
     assert time[-1] == pytest.approx(RUN_NS * 1e-9, abs=1e-15)
     assert np.diff(time) == pytest.approx(SAMPLE_S, rel=1e-3)
     settled_amplitude = np.abs(vout[0]) * TONE_EMF
     assert np.abs(voltage[time < (EDGE_NS - 0.1) * 1e-9]).max() < 0.1 * settled_amplitude
 
-    figures = t_amp_figures(tmp_path)
+    figures = t_amp_figures(folder)
     assert abs(figures["final_error_db"]) < 0.2

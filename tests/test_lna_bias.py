@@ -5,8 +5,7 @@ import pytest
 
 from conftest import ROOT, run_deck
 from waitlessrf.blocks import kit_models, lna, lna_bias
-from waitlessrf.figures import read_vectors, wake
-from waitlessrf.figures.envelope import reference_db, settled_after, window_gains
+from waitlessrf.figures import wake
 
 
 @pytest.fixture(scope="module")
@@ -127,34 +126,32 @@ def test_off_against_branches(tmp_path, lna_netlists, corners):
     assert sum(listed) + branches["rest_na"] == pytest.approx(branches["idd_off_na"], rel=1e-6)
 
 
-def test_wake_deck_runs_to_the_schedule_end(lna_netlists):
-    assert (lna_netlists[2].parent / "wake_schedule.spice").read_text() == wake.schedule_text()
-    text = (ROOT / "benches" / "wake.sp").read_text()
+@pytest.mark.parametrize("bench", wake.BENCHES)
+def test_wake_deck_runs_to_the_schedule_end(lna_netlists, bench):
+    assert (lna_netlists[2].parent / f"{bench}_schedule.spice").read_text() == wake.schedule_text(bench)
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert f"\n.include build/lna/{bench}_schedule.spice\n" in text
     stop = re.search(r"(?m)^tran \S+ (\S+)n ", text)
-    assert stop and float(stop[1]) == pytest.approx(wake.stop_ns(), abs=1e-6)
+    assert stop and float(stop[1]) == pytest.approx(wake.stop_ns(bench), abs=1e-6)
+    for name in (f"{bench}.txt", f"{bench}_ac.txt"):
+        assert re.search(rf"(?m)^wrdata {re.escape(name)} v\(rfout\)$", text)
 
 
-def test_wake_budget_against_the_first_edge(tmp_path, lna_netlists, design, corners):
-    """At slow_cold the sizing's wake budget and the wake bench's first edge agree within a factor of 2."""
+# test_envelope's test_bench reads the same t_amp run, so both stay on one worker
+@pytest.mark.xdist_group("t_amp_slow_cold")
+def test_wake_budget_against_the_first_edge(tmp_path, bench_runs, lna_netlists, design, corners):
+    """At slow_cold the sizing's wake budget and the wake bench agree within a factor of 2."""
     corner = corners["slow_cold"]
-    result, _ = run_deck(tmp_path / "t_amp", ROOT / "benches" / "t_amp.sp", [lna_netlists[0]], corner)
+    t_amp_folder, result, _ = bench_runs("t_amp", [lna_netlists[0]], corner)
     assert result.returncode == 0, result.stdout[-2000:]
     from waitlessrf.figures.envelope import t_amp_figures
-    t_amp = t_amp_figures(tmp_path / "t_amp")["t_amp_ns"]
+    t_amp = t_amp_figures(t_amp_folder)["t_amp_ns"]
     budget, _ = lna_bias.wake_budget(design, corner, ROOT / "build", t_amp)
 
-    # the wake deck cut after the first window
-    text = (ROOT / "benches" / "wake.sp").read_text()
-    first = wake.FIRST_EDGE_NS + wake.WINDOW_NS
-    deck = tmp_path / "wake_first.sp"
-    deck.write_text(re.sub(r"(?m)^tran \S+ \S+ ", f"tran 5p {first:g}n ", text))
     folder = tmp_path / "wake"
-    result, _ = run_deck(folder, deck, lna_netlists, corner)
+    result, _ = run_deck(folder, ROOT / "benches" / "wake.sp", lna_netlists, corner)
     assert result.returncode == 0, result.stdout[-2000:]
-    time, (voltage,) = read_vectors(folder / "wake.txt", 1, False)
-    uniform, resampled = wake.resample(time, voltage, "first", wake.FIRST_EDGE_NS, folder / "wake.txt")
-    ends, gains = window_gains(uniform, resampled, folder / "wake.txt", wake.FIRST_EDGE_NS)
-    settle = settled_after(ends, gains - reference_db(folder, "wake_ac.txt"), wake.WINDOW_NS)
+    settle = wake.wake_figures(folder)["settle_ns"]
     assert 0.5 < budget["total"] / settle < 2, (budget, settle)
 
 

@@ -213,7 +213,8 @@ def test_stage_currents_against_schematic(core_branches, design, corners, name):
 
 @pytest.mark.parametrize("bench, written", [("op", None), ("off", None), ("op_branches", None), ("off_branches", None),
                                             ("op_core", None), ("sp", "sp.txt"), ("sp_core", "sp.txt"), ("noise", "noise.txt"),
-                                            ("noise_core", "noise.txt"), ("t_amp", "t_amp.txt"), ("wake", "wake.txt")])
+                                            ("noise_core", "noise.txt"), ("t_amp", "t_amp.txt"), ("wake", "wake.txt"),
+                                            ("wake_sleeps", "wake_sleeps.txt")])
 def test_bench_without_cells_fails(tmp_path, corners, bench, written):
     result, measured = run_deck(tmp_path, ROOT / "benches" / f"{bench}.sp", [], corners["tt"])
     assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()

@@ -83,7 +83,8 @@ def stability(s11, s21, s12, s22):
 
 # each bench's reader, by module and function
 READERS = {"sp": ("sp", "sp_figures"), "ac": ("sp", "ac_figures"), "noise": ("noise", "noise_figures"),
-           "t_amp": ("envelope", "t_amp_figures"), "wake": ("wake", "wake_figures")}
+           "t_amp": ("envelope", "t_amp_figures"), "wake": ("wake", "wake_figures"),
+           "wake_sleeps": ("wake", "wake_sleeps_figures")}
 
 
 def reader(bench):

@@ -6,6 +6,7 @@ from . import FigureError, read_vectors
 from .envelope import STEP_NS, STEP_TOLERANCE, reference_db, settled_after, window_gains
 from .envelope import WINDOW_NS as DEMODULATION_NS
 
+BENCHES = ("wake", "wake_sleeps")
 FIRST_EDGE_NS = 1.0
 WINDOW_NS = 100.0
 SLEEPS_NS = (10.0, 100.0, 1000.0, 10000.0)
@@ -29,9 +30,17 @@ def sleep_label(sleep_ns):
     return f"sleep_{sleep_ns:g}ns"
 
 
-def edges_ns():
-    """Each rising edge of en, by label, in ns."""
+def check_bench(bench):
+    if bench not in BENCHES:
+        raise FigureError(f"no wake bench {bench!r}: the wake benches are {', '.join(BENCHES)}")
+
+
+def edges_ns(bench):
+    """Each rising edge of en in the bench, by label, in ns."""
+    check_bench(bench)
     edges = {"first": FIRST_EDGE_NS}
+    if bench == "wake":
+        return edges
     edge = FIRST_EDGE_NS
     for sleep in SLEEPS_NS:
         edge += WINDOW_NS + sleep
@@ -39,8 +48,18 @@ def edges_ns():
     return edges
 
 
-def stop_ns():
-    return max(edges_ns().values()) + WINDOW_NS
+def judged_edges(bench):
+    """The edges whose windows carry the tone and are read. wake_sleeps wakes the amplifier once without the
+    tone, so that its first sleep follows a window as long as the others, and reads only the edges after a
+    sleep, since the wake bench reads the first."""
+    edges = edges_ns(bench)
+    if bench == "wake":
+        return edges
+    return {label: edge for label, edge in edges.items() if label != "first"}
+
+
+def stop_ns(bench):
+    return max(edges_ns(bench).values()) + WINDOW_NS
 
 
 def gate_start_ns(edge):
@@ -57,14 +76,16 @@ def pwl(name, node, corners):
     return "\n".join(lines)
 
 
-def schedule_text():
-    """The include file of the wake bench: en's schedule, the tone's gate and the step pacer."""
+def schedule_text(bench):
+    """The include file of a wake bench: en's schedule, the tone's gate and the step pacer."""
     enable = []
+    for edge in edges_ns(bench).values():
+        end = edge + WINDOW_NS
+        enable += [(edge, 0), (edge + TRANSITION_NS, "{vdd}"), (end, "{vdd}"), (end + TRANSITION_NS, 0)]
     gate = []
-    for edge in edges_ns().values():
+    for edge in judged_edges(bench).values():
         end = edge + WINDOW_NS
         start = gate_start_ns(edge)
-        enable += [(edge, 0), (edge + TRANSITION_NS, "{vdd}"), (end, "{vdd}"), (end + TRANSITION_NS, 0)]
         gate += [(start, 0), (start + TRANSITION_NS, 1), (end, 1), (end + TRANSITION_NS, 0)]
 
     # corners at 0 hold the off state through the operating point
@@ -73,7 +94,7 @@ def schedule_text():
             corners.insert(0, (0.0, 0))
 
     return "\n".join([
-        "* en's schedule, the tone's gate and the step pacer of the wake bench, from waitlessrf.figures.wake",
+        f"* en's schedule, the tone's gate and the step pacer of the {bench} bench, from waitlessrf.figures.wake",
         pwl("Vschedule", "schedule", enable),
         pwl("Vgate", "gate", gate),
         f"Bpace pace 0 V = v(gate) * sin(2 * pi * {PACE_HZ:g} * time)",
@@ -114,24 +135,33 @@ def resample(time, voltage, label, edge, path):
     return uniform, np.interp(uniform, time, voltage)
 
 
-def wake_figures(folder):
-    """Time after each rising edge of en until the gain at the tone stays within 1 dB of the small-signal
-    gain, and the gain of the last demodulation window against it."""
-    path = Path(folder) / "wake.txt"
+def edge_figures(folder, bench):
+    """Time after each judged rising edge of en until the gain at the tone stays within 1 dB of the
+    small-signal gain, and the gain of the last demodulation window against it, by edge."""
+    path = Path(folder) / f"{bench}.txt"
     time, (voltage,) = read_vectors(path, 1, False)
-    reference = reference_db(folder, "wake_ac.txt")
+    reference = reference_db(folder, f"{bench}_ac.txt")
 
-    # each edge
     settle = {}
     final = {}
-    for label, edge in edges_ns().items():
+    for label, edge in judged_edges(bench).items():
         uniform, resampled = resample(time, voltage, label, edge, path)
         ends_ns, gains = window_gains(uniform, resampled, path, edge)
         errors = gains - reference
         settle[label] = settled_after(ends_ns, errors, WINDOW_NS)
         final[label] = float(errors[-1])
+    return settle, final
 
-    # figures
+
+def wake_figures(folder):
+    """The first edge from the DC off point."""
+    settle, final = edge_figures(folder, "wake")
+    return {"settle_ns": settle["first"], "final_error_db": final["first"]}
+
+
+def wake_sleeps_figures(folder):
+    """Each edge after a sleep, and the longest settling and the final error of largest magnitude over them."""
+    settle, final = edge_figures(folder, "wake_sleeps")
     figures = {f"settle_{label}_ns": value for label, value in settle.items()}
     figures.update({f"final_error_{label}_db": value for label, value in final.items()})
     figures["settle_ns"] = max(settle.values())

@@ -29,8 +29,8 @@ lna is the amplifier with its switchable bias. lna_core holds two shunt-feedback
 | `python3 -m waitlessrf.blocks.lna budget` | prints the supply with every branch, the leakage of every off path, the wake-up budget and each mirror's mismatch share per corner |
 | `python3 -m waitlessrf.blocks.lna predict` | prints the predicted figures of blocks/lna.toml at the locked corners and slow_hot |
 | `python3 -m waitlessrf.blocks.lna single` | sizes the best single stage with the same code and prints its figures |
-| `python3 -m waitlessrf.blocks.lna netlist` | writes the netlists of lna, lna_core and lna_bias, the core benches' stand-in and the wake bench's schedule into build/ (part of `make`) |
-| `signoff sim signoff/lna_crossings.toml sp noise op off wake op_branches off_branches t_amp --schematic` | runs the benches at the locked corners, slow_hot and every crossing |
+| `python3 -m waitlessrf.blocks.lna netlist` | writes the netlists of lna, lna_core and lna_bias, the core benches' stand-in and the wake benches' schedules into build/ (part of `make`) |
+| `signoff sim signoff/lna_crossings.toml sp noise op off wake wake_sleeps op_branches off_branches t_amp --schematic` | runs the benches at the locked corners, slow_hot and every crossing |
 | `python3 studies/lna_loops.py` | prints the loop gain and phase margin of the beta multiplier and the load loop, and the start-up from zero current |
 
 ## Use
