@@ -12,10 +12,11 @@ WINDOW_NS = 100.0
 SLEEPS_NS = (10.0, 100.0, 1000.0, 10000.0)
 TRANSITION_NS = 0.05
 GATE_LEAD_NS = 2.0
-# A sine of this frequency on an isolated RC, gated with the tone, holds ngspice's step near 5 ps inside the
+# A sine of this frequency on an isolated RC, gated with the tone, holds ngspice's step under 9 ps inside the
 # windows through its truncation-error control and lets the sleeps take a free step. A breakpoint grid does
-# the same at 1.6 times the points, since ngspice cuts the step to a tenth at every breakpoint.
-PACE_HZ = 28e9
+# the same at 1.6 times the points, since ngspice cuts the step to a tenth at every breakpoint. 22 GHz takes
+# a fifth fewer points than 28 GHz and moved no settling by more than one reader step (LNA manual, CI time).
+PACE_HZ = 22e9
 SAMPLE_NS = 0.005
 # linear interpolation over a 10 ps step lowers the 4 GHz tone by at most 0.05 dB
 LARGEST_STEP_NS = 0.01
