@@ -139,8 +139,8 @@ The plan moved to a cascade of two shunt-feedback stages after a schematic study
    * - R19
      - A continuous wake run over the sleep sweep is 2.3 million points a corner.
      - medium
-     - The wake bench, with the bias cell, runs each sleep at a free step. The core's t_amp bench runs 60 ns at a 5 ps step, 12,000 points and about 12 s a corner.
-     - The CI step times from report.json on the first lna layout.
+     - Each sleep runs at a free step with the tone off. The sleeps have a bench of their own, wake_sleeps, so that the locked row and the Cstart fault run the wake bench's single window of about 17,000 points. The core's t_amp bench runs 60 ns at a 5 ps step, 12,000 points and about 12 s a corner.
+     - The CI time table in doc/lna.rst (CI time), before and after the split, and the CI step times on the first lna layout.
 
 The load loop and the bias cell
 -------------------------------
@@ -200,8 +200,8 @@ A reviewer with no part in the design received the requirements, the plan, the s
      - ``python3 studies/lna_short_sleep.py`` at slow_cold, tt and fast_hot after sleeps of 0.5 to 5 ns, in doc/lna.rst (Wake-up).
    * - The wake bench takes about 109,000 points a corner at about 3.5 ms a point, and four corners with the Cstart fault take most of the 17 minutes that the CI budget gives lna.
      - medium
-     - The CI run is measured and given in the closing note of this work. The rates after extraction are still to be measured (unbuilt:study:ci_rates).
-     - .ci/run on 2 cores.
+     - The sleeps moved to the wake_sleeps bench, so the Cstart fault runs one window a corner, and the pacer at 22 GHz takes a fifth fewer points. The rates after extraction are still to be measured (unbuilt:study:ci_rates).
+     - The CI time table in doc/lna.rst (CI time), on 2 cores before and after.
    * - The supply at fast_hot is 5.25 mA, 5.45 mA with 3 sigma, and 4 of 300 samples pass 5.4 mA.
      - low
      - The 6 mA row holds with more than 0.5 mA. The smaller spread of the first case lowers the 3-sigma figure.

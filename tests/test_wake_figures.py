@@ -24,8 +24,6 @@ LIMIT_NS = 50.0
 INTERPOLATION_DB = 0.02
 FINE_STEPS_NS = (0.003, 0.006)
 FREE_STEP_NS = 100.0
-# the first window of wake_sleeps carries no tone and takes steps of about a ns as the amplifier wakes
-WAKING_STEP_NS = 1.0
 
 
 def rising(tau, level_db=0.0):
@@ -47,18 +45,12 @@ def every(bench, envelope, **by_label):
 
 
 def timeline(bench, run_ns):
-    """Time points in ns as a free-stepping transient takes them: 3 and 6 ps in turn while the tone is on, about
-    a ns in a window without the tone, and up to 100 ns in the sleeps."""
-    judged = judged_edges(bench)
+    """Time points in ns as a free-stepping transient takes them: 3 and 6 ps in turn while the pacer runs, in
+    every window whether the tone is on or not, and up to 100 ns in the sleeps."""
     pieces = []
     previous = 0.0
-    for label, edge in edges_ns(bench).items():
+    for edge in edges_ns(bench).values():
         end = edge + WINDOW_NS
-        if label not in judged:
-            pieces.append(np.arange(previous, end, WAKING_STEP_NS)[1:])
-            pieces.append([end])
-            previous = end
-            continue
         start = gate_start_ns(edge)
         count = max(3, math.ceil((start - previous) / FREE_STEP_NS))
         pieces.append(np.linspace(previous, start, count + 1)[1:-1] if start > previous else [])
@@ -399,8 +391,13 @@ def test_schedule_text(bench):
     assert [start for start, _ in falls] == pytest.approx([edge + WINDOW_NS for edge in judged], abs=1e-9)
     assert [duration for _, duration in rises + falls] == pytest.approx([TRANSITION_NS] * 2 * len(judged), abs=1e-9)
 
-    # the pacer runs only while the tone's gate is open
-    assert f"\nBpace pace 0 V = v(gate) * sin(2 * pi * {PACE_HZ:g} * time)\n" in text
+    # the pacer in every window
+    pacing = pwl_corners(text, "Vpacing")
+    assert pacing[0] == (0, "0")
+    rises, falls = transitions(pacing, "0", "1")
+    assert [start for start, _ in rises] == pytest.approx([gate_start_ns(edge) for edge in edges], abs=1e-9)
+    assert [start for start, _ in falls] == pytest.approx([edge + WINDOW_NS for edge in edges], abs=1e-9)
+    assert f"\nBpace pace 0 V = v(pacing) * sin(2 * pi * {PACE_HZ:g} * time)\n" in text
     assert "\nRpace pace paced 100\nCpace paced 0 1p\n" in text
 
 

@@ -77,20 +77,30 @@ def pwl(name, node, corners):
     return "\n".join(lines)
 
 
+def window_corners(edges):
+    """A gate that opens the lead before each edge and closes at the end of its window."""
+    corners = []
+    for edge in edges.values():
+        end = edge + WINDOW_NS
+        start = gate_start_ns(edge)
+        corners += [(start, 0), (start + TRANSITION_NS, 1), (end, 1), (end + TRANSITION_NS, 0)]
+    return corners
+
+
 def schedule_text(bench):
     """The include file of a wake bench: en's schedule, the tone's gate and the step pacer."""
     enable = []
     for edge in edges_ns(bench).values():
         end = edge + WINDOW_NS
         enable += [(edge, 0), (edge + TRANSITION_NS, "{vdd}"), (end, "{vdd}"), (end + TRANSITION_NS, 0)]
-    gate = []
-    for edge in judged_edges(bench).values():
-        end = edge + WINDOW_NS
-        start = gate_start_ns(edge)
-        gate += [(start, 0), (start + TRANSITION_NS, 1), (end, 1), (end + TRANSITION_NS, 0)]
+    gate = window_corners(judged_edges(bench))
+
+    # The pacer runs in every window, read or not. Without it the first window of wake_sleeps took a free step
+    # through the wake-up and ngspice stopped on a time step too small at sf_hot_low and fs_hot_low.
+    pacing = window_corners(edges_ns(bench))
 
     # corners at 0 hold the off state through the operating point
-    for corners in (enable, gate):
+    for corners in (enable, gate, pacing):
         if corners[0][0] > 0:
             corners.insert(0, (0.0, 0))
 
@@ -98,7 +108,8 @@ def schedule_text(bench):
         f"* en's schedule, the tone's gate and the step pacer of the {bench} bench, from waitlessrf.figures.wake",
         pwl("Vschedule", "schedule", enable),
         pwl("Vgate", "gate", gate),
-        f"Bpace pace 0 V = v(gate) * sin(2 * pi * {PACE_HZ:g} * time)",
+        pwl("Vpacing", "pacing", pacing),
+        f"Bpace pace 0 V = v(pacing) * sin(2 * pi * {PACE_HZ:g} * time)",
         "Rpace pace paced 100",
         "Cpace paced 0 1p",
         "",
