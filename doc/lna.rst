@@ -1124,7 +1124,7 @@ Each fault is a patch in tests/faults/ whose first lines say that it is a delibe
      - 16.18 dB clean and -40.68 dB faulted at slow_hot: lna connects its core by position, so the benches measure the reverse gain.
    * - Cstart ten times larger, 30 units
      - wake_up, at most 50 ns
-     - 34.25 ns clean and 100 ns faulted at slow_cold, 14.75 ns and 100 ns at fast_hot, where the gain is still 52 dB and 6 dB short of the reference at the end of each window and the bench reports the window's length (design review R5 and R6).
+     - 34.25 ns clean and 100 ns faulted at slow_cold, 14.00 ns and 100 ns at fast_hot, where the gain is still 52 dB and 6 dB short of the reference at the end of the window and the bench reports the window's length (design review R5 and R6). The figures are the wake bench's first edge in the CI run of commit 2e7ea9d (CI time).
    * - the reference's width doubled, which halves the first load's ratio to it, with the sink and the replica as sized
      - s21, at least 12 dB
      - 16.18 dB clean and 8.19 dB faulted at slow_hot, 16.87 and 8.53 dB at slow_cold. Both loads share the gate line, so the second stage's current halves too, and the locked row catches the fault without a row of the project's own (design review R18).
@@ -1183,3 +1183,219 @@ Each bench is a plain ngspice deck in benches/, fed from {vdd}. The row benches 
 The wake benches gate their tone on 2 ns before each rising edge that they read and off at the end of its window, and a 22 GHz sine on an isolated RC, gated with the tone, holds ngspice's step near 6 ps and under 9 ps inside those windows through its truncation-error control, while the sleeps take a free step (design review R19). A breakpoint grid would do the same with 1.6 times the points, because ngspice cuts its step to a tenth at every breakpoint. The reader interpolates each window onto a 5 ps grid and refuses a step over 10 ps. The locked wake_up row reads the first edge from the wake bench, and the project's wake_after_sleep row, with the same 50 ns bound, reads the longest settling after a sleep from wake_sleeps. The wake_sleeps bench wakes the amplifier once without the tone, so that its first sleep follows 100 ns of operation as the others do, and leaves that edge to the wake bench. The pacer runs in that window too, since with a free step through the wake-up ngspice stopped on a time step too small at sf_hot_low and fs_hot_low. The fault that enlarges Cstart fails wake_up and so runs the wake bench alone.
 
 CI runs sp, noise, op, off, wake, wake_sleeps and t_amp at the four corners of signoff/lna.toml, and sp and op over 20 fixed-seed samples at tt.
+
+CI time
+-------
+
+The tables below give where the time of ``.ci/run`` goes on 2 cores, before and after the wake bench was split and the pacer changed. Each run is a clean clone of the commit with an empty HOME, pinned with ``taskset`` to two cores. The two runs ran side by side on the same machine, commit 7858684 on cores 2 and 3 and commit 2e7ea9d on cores 0 and 1, with nothing else running. A bench's seconds are its ngspice run alone, from the creation to the last write of the run folder's run.log. The signoff checks' seconds are those that signoff prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 7858684
+     - 2e7ea9d
+   * - pip install
+     - 5 s
+     - 4 s
+   * - build of every view, the kit's LVS and the own checks on the primitives, interleaved by make -j2
+     - 181 s
+     - 95 s
+   * - pytest
+     - 175 s, one worker
+     - 87 s, two workers
+   * - signoff run, primitives
+     - 135 s
+     - 87 s
+   * - signoff run, lna, spec
+     - 443 s
+     - 444 s
+   * - signoff run, lna, faults
+     - 821 s
+     - 122 s
+   * - .ci/run in all
+     - 1761 s
+     - 840 s
+
+Of the primitives' signoff run, spec takes 26 and 16 s, drc 34 and 17 s, pex 39 and 20 s, lvs 54 and 28 s and faults 80 and 58 s, before and after. Every other lna check is not applicable until lna has a layout.
+
+.. list-table:: Seconds a corner of each lna bench, at tt, slow_cold, fast_hot and slow_hot
+   :header-rows: 1
+
+   * - bench
+     - 7858684
+     - 2e7ea9d
+   * - sp, noise, op, off
+     - 0 to 2 s, and 0 to 2 s for each of the 20 samples of sp and op at tt
+     - 0 to 2 s, and 0 to 2 s for each of the 20 samples of sp and op at tt
+   * - t_amp
+     - 10 to 11 s
+     - 10 s
+   * - wake
+     - 194 to 211 s, five windows, 108,806 to 108,825 points
+     - 32 to 35 s, one window, 16,939 to 16,954 points
+   * - wake_sleeps
+     - none, the sleeps ran in wake
+     - 153 to 177 s, five windows of which four carry the tone, 85,705 to 85,761 points
+
+.. list-table:: Each lna fault
+   :header-rows: 1
+
+   * - fault
+     - 7858684
+     - 2e7ea9d
+   * - cstart_times_ten, wake at four corners
+     - 815 s in all, 170 to 277 s a corner
+     - 118 s in all, 26 to 34 s a corner
+   * - rf_doubled, ports_swapped, mirror_halved, sp at four corners, and precharge_stuck_low, op at four corners
+     - 3 to 6 s each, 0 to 2 s a corner
+     - 3 to 6 s each, 0 to 2 s a corner
+
+signoff runs each fault's benches one at a time, so the Cstart fault's four wake runs were the longest path of the run. They now run one window each, and the faults take 122 s instead of 821 s. pytest halves on two workers. The lna spec check is as long as before. wake and wake_sleeps together run six paced windows a corner, the first edge twice, with a fifth fewer points in each window, 102,700 points in all against 108,800. CI ends after 14 minutes, against the 60 minutes of the architecture's budget.
+
+The build and the primitives' signoff run, which nothing here changed, took 86 s and 48 s longer in the run of commit 7858684 than in that of 2e7ea9d. An earlier run of commit 7858684, beside one of commit 900344f, took 88 s and 89 s for them and 1672 s in all, so that part of the difference is the machine's. Run apart on commit 7858684, ``make -j2 all`` takes 20 s, ``make -j2 lvs`` 43 s and ``make -j2 rings spirals layout`` 40 s.
+
+Solver and step
+~~~~~~~~~~~~~~~
+
+ngspice's KLU solver and a coarser step inside the windows were measured against the default Sparse solver and the pacer at 28 GHz, on the benches of commit f5cce80, whose wake_sleeps bench still took a free step through its first window. Each case ran alone on one core with ``signoff sim signoff/lna_crossings.toml BENCH --schematic --corner CORNER``, six at a time. fs_cold_low, fast transistors with wcs passives at -40 C and 1.14 V, is the crossing with the slowest wake-up (Wake-up).
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - corner
+     - wake points
+     - wake seconds
+     - wake settle_ns
+     - wake final_error_db
+     - wake_sleeps points
+     - wake_sleeps seconds
+     - wake_sleeps settle_ns, by sleep
+     - wake_sleeps final_error_db
+   * - Sparse, 28 GHz
+     - slow_cold
+     - 21,528
+     - 43
+     - 34.25
+     - -0.034
+     - 87,368
+     - 171
+     - 33.00, 33.00, 33.00, 33.25
+     - -0.035
+   * - Sparse, 28 GHz
+     - fast_hot
+     - 21,535
+     - 47
+     - 14.00
+     - -0.025
+     - 87,361
+     - 170
+     - 14.75, 14.25, 14.00, 14.00
+     - -0.025
+   * - Sparse, 28 GHz
+     - fs_cold_low
+     - 21,525
+     - 48
+     - 35.25
+     - -0.045
+     - 87,369
+     - 175
+     - 35.00, 35.00, 35.00, 35.25
+     - -0.046
+   * - KLU, 28 GHz
+     - slow_cold
+     - 21,516
+     - 48
+     - 34.25
+     - -0.034
+     - 87,378
+     - 175
+     - 33.00, 33.00, 33.00, 33.25
+     - -0.035
+   * - KLU, 28 GHz
+     - fast_hot
+     - 21,519
+     - 43
+     - 14.00
+     - -0.026
+     - 87,358
+     - 171
+     - 15.00, 14.25, 14.00, 14.00
+     - -0.027
+   * - KLU, 28 GHz
+     - fs_cold_low
+     - 21,532
+     - 48
+     - 35.25
+     - -0.045
+     - 87,375
+     - 171
+     - 35.00, 35.00, 35.00, 35.25
+     - -0.046
+   * - Sparse, 20 GHz
+     - slow_cold
+     - 15,437
+     - 29
+     - 34.00
+     - -0.051
+     - 62,693
+     - 116
+     - 32.75, 32.50, 32.75, 33.00
+     - -0.051
+   * - Sparse, 20 GHz
+     - fast_hot
+     - 15,426
+     - 29
+     - 14.25
+     - -0.039
+     - 62,684
+     - 114
+     - 14.50, 14.25, 14.25, 14.25
+     - -0.041
+   * - Sparse, 20 GHz
+     - fs_cold_low
+     - 15,414
+     - 27
+     - 35.25
+     - -0.062
+     - 62,681
+     - 121
+     - 34.75, 34.75, 35.00, 35.00
+     - -0.061
+   * - Sparse, 22 GHz
+     - slow_cold
+     - 16,950
+     - 29
+     - 34.25
+     - -0.045
+     - 68,861
+     - 128
+     - 32.75, 32.75, 32.75, 33.00
+     - -0.045
+   * - Sparse, 22 GHz
+     - fast_hot
+     - 16,954
+     - 29
+     - 14.00
+     - -0.035
+     - 68,845
+     - 125
+     - 14.50, 14.25, 14.00, 14.25
+     - -0.035
+   * - Sparse, 22 GHz
+     - fs_cold_low
+     - 16,954
+     - 30
+     - 35.25
+     - -0.055
+     - 68,871
+     - 131
+     - 34.75, 35.00, 35.00, 35.00
+     - -0.056
+
+KLU gave the same points and the same settling within one reader step, and saved no time. ngspice 45 also refuses ``.noise`` under ``option klu``, so it can't go into [spice] of signoff/lna.toml, which applies to every simulation, and it is not adopted.
+
+The pacer's frequency sets the largest step in a window, 6.9 ps at 28 GHz, 8.8 ps at 22 GHz and 9.7 ps at 20 GHz, against the 10 ps that the reader accepts. At 16 GHz steps of 11.8 to 12.1 ps were refused at every corner. Linear interpolation over the longer steps takes 0.01 to 0.02 dB more off the tone, which shows in the final errors. Against 28 GHz at tt, slow_cold, fast_hot, slow_hot and fs_cold_low, 22 GHz moved no settling by more than 0.25 ns and no final error by more than 0.011 dB, and 20 GHz moved the settling after the 100 ns sleep at slow_cold by 0.50 ns, the bound itself, and the final errors by up to 0.017 dB. The pacer runs at 22 GHz. It takes 21 % fewer points and about a quarter less time.
+
+The free step through wake_sleeps' first window stopped ngspice on a time step too small at sf_hot_low and fs_hot_low on commit 900344f. Commit 2e7ea9d runs the pacer in that window as well, which costs 17,000 points a corner, and both crossings then run, with every settling within 0.25 ns of the five-edge bench under Results. The settling at slow_cold did not change.
