@@ -11,8 +11,8 @@ Xdut rfin rfout en vdd 0 lna
 Vselect select 0 1
 Ben en 0 V = v(select) > 0.5 ? v(vdd) : v(schedule)
 
-* the tone is gated on around each window after a sleep and off elsewhere, so that the sleeps and the first
-* window take a free time step
+* the tone is gated on around each window after a sleep, and the pacer of the schedule holds the step in every
+* window, so that only the sleeps take a free time step
 Vac source 0 dc 0 ac 1
 Btone drive source V = v(gate) * {tone_emf} * sin(2 * pi * 4e9 * time)
 Rsource drive rfin 50

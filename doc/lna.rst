@@ -1180,7 +1180,7 @@ Each bench is a plain ngspice deck in benches/, fed from {vdd}. The row benches 
      - sp with 10 fF from base to collector of each stage, likewise
      - as sp
 
-The wake benches gate their tone on 2 ns before each rising edge that they read and off at the end of its window, and a 22 GHz sine on an isolated RC, gated with the tone, holds ngspice's step near 6 ps and under 9 ps inside those windows through its truncation-error control, while the sleeps take a free step (design review R19). A breakpoint grid would do the same with 1.6 times the points, because ngspice cuts its step to a tenth at every breakpoint. The reader interpolates each window onto a 5 ps grid and refuses a step over 10 ps. The locked wake_up row reads the first edge from the wake bench, and the project's wake_after_sleep row, with the same 50 ns bound, reads the longest settling after a sleep from wake_sleeps. The wake_sleeps bench wakes the amplifier once without the tone, so that its first sleep follows 100 ns of operation as the others do, and leaves that edge to the wake bench. The pacer runs in that window too, since with a free step through the wake-up ngspice stopped on a time step too small at sf_hot_low and fs_hot_low. The fault that enlarges Cstart fails wake_up and so runs the wake bench alone.
+The wake benches gate their tone on 2 ns before each rising edge that they read and off at the end of its window, and a 22 GHz sine on an isolated RC, switched on in every window, holds ngspice's step near 6 ps and under 9 ps inside the windows through its truncation-error control, while the sleeps take a free step (design review R19). A breakpoint grid would do the same with 1.6 times the points, because ngspice cuts its step to a tenth at every breakpoint. The reader interpolates each window onto a 5 ps grid and refuses a step over 10 ps. The locked wake_up row reads the first edge from the wake bench, and the project's wake_after_sleep row, with the same 50 ns bound, reads the longest settling after a sleep from wake_sleeps. The wake_sleeps bench wakes the amplifier once without the tone, so that its first sleep follows 100 ns of operation as the others do, and leaves that edge to the wake bench. The pacer runs in that window too, since with a free step through the wake-up ngspice stopped on a time step too small at sf_hot_low and fs_hot_low. The fault that enlarges Cstart fails wake_up and so runs the wake bench alone.
 
 CI runs sp, noise, op, off, wake, wake_sleeps and t_amp at the four corners of signoff/lna.toml, and sp and op over 20 fixed-seed samples at tt.
 

@@ -368,35 +368,32 @@ def transitions(corners, low, high):
     return rises, falls
 
 
+def windows(text, name, high, starts, edges):
+    """A pwl source that starts low, rises at each start and falls at the end of each edge's window, each
+    transition taking TRANSITION_NS."""
+    corners = pwl_corners(text, name)
+    assert corners[0] == (0, "0")
+    rises, falls = transitions(corners, "0", high)
+    assert [start for start, _ in rises] == pytest.approx(starts, abs=1e-9)
+    assert [start for start, _ in falls] == pytest.approx([edge + WINDOW_NS for edge in edges], abs=1e-9)
+    assert [duration for _, duration in rises + falls] == pytest.approx([TRANSITION_NS] * 2 * len(edges), abs=1e-9)
+
+
 @pytest.mark.parametrize("bench", BENCHES)
 def test_schedule_text(bench):
     text = schedule_text(bench)
     edges = list(edges_ns(bench).values())
     judged = list(judged_edges(bench).values())
 
-    enable = pwl_corners(text, "Vschedule")
-    assert enable[0] == (0, "0")
-    assert all(value in ("0", "{vdd}") for _, value in enable)
-    rises, falls = transitions(enable, "0", "{vdd}")
-    assert [start for start, _ in rises] == pytest.approx(edges, abs=1e-9)
-    assert [start for start, _ in falls] == pytest.approx([edge + WINDOW_NS for edge in edges], abs=1e-9)
-    assert [duration for _, duration in rises + falls] == pytest.approx([TRANSITION_NS] * 2 * len(edges), abs=1e-9)
+    windows(text, "Vschedule", "{vdd}", edges, edges)
+    assert all(value in ("0", "{vdd}") for _, value in pwl_corners(text, "Vschedule"))
 
     # the tone only around the windows that are read
-    gate = pwl_corners(text, "Vgate")
-    assert gate[0] == (0, "0")
-    rises, falls = transitions(gate, "0", "1")
     expected = {"wake": [0], "wake_sleeps": [109, 309, 1409, 11509]}[bench]
-    assert [start for start, _ in rises] == pytest.approx(expected, abs=1e-9)
-    assert [start for start, _ in falls] == pytest.approx([edge + WINDOW_NS for edge in judged], abs=1e-9)
-    assert [duration for _, duration in rises + falls] == pytest.approx([TRANSITION_NS] * 2 * len(judged), abs=1e-9)
+    windows(text, "Vgate", "1", expected, judged)
 
     # the pacer in every window
-    pacing = pwl_corners(text, "Vpacing")
-    assert pacing[0] == (0, "0")
-    rises, falls = transitions(pacing, "0", "1")
-    assert [start for start, _ in rises] == pytest.approx([gate_start_ns(edge) for edge in edges], abs=1e-9)
-    assert [start for start, _ in falls] == pytest.approx([edge + WINDOW_NS for edge in edges], abs=1e-9)
+    windows(text, "Vpacing", "1", [gate_start_ns(edge) for edge in edges], edges)
     assert f"\nBpace pace 0 V = v(pacing) * sin(2 * pi * {PACE_HZ:g} * time)\n" in text
     assert "\nRpace pace paced 100\nCpace paced 0 1p\n" in text
 

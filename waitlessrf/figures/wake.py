@@ -12,7 +12,7 @@ WINDOW_NS = 100.0
 SLEEPS_NS = (10.0, 100.0, 1000.0, 10000.0)
 TRANSITION_NS = 0.05
 GATE_LEAD_NS = 2.0
-# A sine of this frequency on an isolated RC, gated with the tone, holds ngspice's step under 9 ps inside the
+# A sine of this frequency on an isolated RC, switched on in every window, holds ngspice's step under 9 ps in the
 # windows through its truncation-error control and lets the sleeps take a free step. A breakpoint grid does
 # the same at 1.6 times the points, since ngspice cuts the step to a tenth at every breakpoint. 22 GHz takes
 # a fifth fewer points than 28 GHz and moved no settling by more than one reader step (LNA manual, CI time).
