@@ -1219,24 +1219,26 @@ The tables below give where the time of ``.ci/run`` goes on 2 cores, before and 
 
 Of the primitives' signoff run, spec takes 26 and 16 s, drc 34 and 17 s, pex 39 and 20 s, lvs 54 and 28 s and faults 80 and 58 s, before and after. Every other lna check is not applicable until lna has a layout.
 
-.. list-table:: Seconds a corner of each lna bench, at tt, slow_cold, fast_hot and slow_hot
+The bench and fault seconds below are given at tt, slow_cold, fast_hot and slow_hot in that order.
+
+.. list-table:: Seconds of each lna bench a corner
    :header-rows: 1
 
    * - bench
      - 7858684
      - 2e7ea9d
    * - sp, noise, op, off
-     - 0 to 2 s, and 0 to 2 s for each of the 20 samples of sp and op at tt
-     - 0 to 2 s, and 0 to 2 s for each of the 20 samples of sp and op at tt
+     - 0 to 2 s at each corner, and 0 to 2 s for each of the 20 samples of sp and op at tt
+     - 0 to 2 s at each corner, and 0 to 2 s for each of the 20 samples of sp and op at tt
    * - t_amp
-     - 10 to 11 s
-     - 10 s
+     - 11, 11, 10 and 10 s
+     - 10, 10, 10 and 10 s
    * - wake
-     - 194 to 211 s, five windows, 108,806 to 108,825 points
-     - 32 to 35 s, one window, 16,939 to 16,954 points
+     - 194, 195, 197 and 211 s, five windows, 108,806 to 108,825 points
+     - 34, 35, 32 and 35 s, one window, 16,939 to 16,954 points
    * - wake_sleeps
      - none, the sleeps ran in wake
-     - 153 to 177 s, five windows of which four carry the tone, 85,705 to 85,761 points
+     - 177, 177, 153 and 159 s, five windows of which four carry the tone, 85,705 to 85,761 points
 
 .. list-table:: Each lna fault
    :header-rows: 1
@@ -1245,8 +1247,8 @@ Of the primitives' signoff run, spec takes 26 and 16 s, drc 34 and 17 s, pex 39 
      - 7858684
      - 2e7ea9d
    * - cstart_times_ten, wake at four corners
-     - 815 s in all, 170 to 277 s a corner
-     - 118 s in all, 26 to 34 s a corner
+     - 815 s in all, 181, 170, 185 and 277 s a corner
+     - 118 s in all, 27, 26, 31 and 34 s a corner
    * - rf_doubled, ports_swapped, mirror_halved, sp at four corners, and precharge_stuck_low, op at four corners
      - 3 to 6 s each, 0 to 2 s a corner
      - 3 to 6 s each, 0 to 2 s a corner
@@ -1394,8 +1396,8 @@ ngspice's KLU solver and a coarser step inside the windows were measured against
      - 34.75, 35.00, 35.00, 35.00
      - -0.056
 
-KLU gave the same points and the same settling within one reader step, and saved no time. ngspice 45 also refuses ``.noise`` under ``option klu``, so it can't go into [spice] of signoff/lna.toml, which applies to every simulation, and it is not adopted.
+KLU gave the same points and the same settling within one reader step, and saved no time. With ``options = "klu"`` in [spice] of signoff/lna.toml, which applies to every simulation, sp gave the same figures to the printed digit at the four corners, but ngspice 45 refused ``.noise`` under ``option klu`` at every corner. KLU is not adopted.
 
-The pacer's frequency sets the largest step in a window, 6.9 ps at 28 GHz, 8.8 ps at 22 GHz and 9.7 ps at 20 GHz, against the 10 ps that the reader accepts. At 16 GHz steps of 11.8 to 12.1 ps were refused at every corner. Linear interpolation over the longer steps takes 0.01 to 0.02 dB more off the tone, which shows in the final errors. Against 28 GHz at tt, slow_cold, fast_hot, slow_hot and fs_cold_low, 22 GHz moved no settling by more than 0.25 ns and no final error by more than 0.011 dB, and 20 GHz moved the settling after the 100 ns sleep at slow_cold by 0.50 ns, the bound itself, and the final errors by up to 0.017 dB. The pacer runs at 22 GHz. It takes 21 % fewer points and about a quarter less time.
+The pacer's frequency sets the largest step in a window, 6.9 ps at 28 GHz, 8.8 ps at 22 GHz and 9.7 ps at 20 GHz, against the 10 ps that the reader accepts. At 16 GHz steps of 11.8 to 12.1 ps were refused at every corner. Linear interpolation over the longer steps takes 0.01 to 0.02 dB more off the tone, which shows in the final errors. ``signoff sim signoff/lna_crossings.toml wake wake_sleeps --schematic --corner tt,slow_cold,fast_hot,slow_hot,fs_cold_low``, run on copies of commit f5cce80 at each setting, gives the comparison at all four corners of signoff/lna.toml. Against 28 GHz there, 22 GHz moved no settling by more than 0.25 ns and no final error by more than 0.011 dB, and 20 GHz moved the settling after the 100 ns sleep at slow_cold by 0.50 ns, the bound itself, and the final errors by up to 0.017 dB. The pacer runs at 22 GHz. It takes 21 % fewer points and about a quarter less time.
 
 The free step through wake_sleeps' first window stopped ngspice on a time step too small at sf_hot_low and fs_hot_low on commit 900344f. Commit 2e7ea9d runs the pacer in that window as well, which costs 17,000 points a corner, and both crossings then run, with every settling within 0.25 ns of the five-edge bench under Results. The settling at slow_cold did not change.

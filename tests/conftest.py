@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import tempfile
 from pathlib import Path
 
 import pytest
@@ -25,20 +22,7 @@ def lna_netlists():
     benches' stand-in and the wake benches' schedules beside them."""
     from waitlessrf.blocks import lna
 
-    # Each pytest worker writes these files while another may be running a deck that includes them, so each is
-    # written beside its place and renamed over it, and a reader sees the old file or the new one whole.
-    build = ROOT / "build"
-    build.mkdir(exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix="lna_netlists_", dir=build))
-    try:
-        lna.write_netlists(lna.load(), staging)
-        for written in sorted(staging.rglob("*")):
-            if written.is_file():
-                target = build / written.relative_to(staging)
-                target.parent.mkdir(parents=True, exist_ok=True)
-                os.replace(written, target)
-    finally:
-        shutil.rmtree(staging)
+    build = lna.write_netlists(lna.load())
     return [build / "lna_core" / "lna_core.spice", build / "lna_bias" / "lna_bias.spice", build / "lna" / "lna.spice"]
 
 

@@ -1,19 +1,19 @@
 import math
-import tomllib
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from waitlessrf.figures import FigureError
+from waitlessrf.figures import FigureError, reader
 from waitlessrf.figures.envelope import STEP_NS, TOLERANCE_DB, TONE_EMF, TONE_HZ
 from waitlessrf.figures.envelope import WINDOW_NS as DEMODULATION_NS
 from waitlessrf.figures.wake import (BENCHES, GATE_LEAD_NS, PACE_HZ, SLEEPS_NS, TRANSITION_NS, WINDOW_NS,
-                                     edges_ns, gate_start_ns, judged_edges, schedule_text, sleep_label, stop_ns,
-                                     wake_figures, wake_sleeps_figures)
+                                     edges_ns, judged_edges, schedule_text, sleep_label, stop_ns,
+                                     wake_sleeps_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEEP_LABELS = [sleep_label(sleep) for sleep in SLEEPS_NS]
@@ -44,6 +44,10 @@ def every(bench, envelope, **by_label):
     return {label: by_label.get(label, envelope) for label in judged_edges(bench)}
 
 
+def gate_start(edge):
+    return max(edge - GATE_LEAD_NS, 0.0)
+
+
 def timeline(bench, run_ns):
     """Time points in ns as a free-stepping transient takes them: 3 and 6 ps in turn while the pacer runs, in
     every window whether the tone is on or not, and up to 100 ns in the sleeps."""
@@ -51,7 +55,7 @@ def timeline(bench, run_ns):
     previous = 0.0
     for edge in edges_ns(bench).values():
         end = edge + WINDOW_NS
-        start = gate_start_ns(edge)
+        start = gate_start(edge)
         count = max(3, math.ceil((start - previous) / FREE_STEP_NS))
         pieces.append(np.linspace(previous, start, count + 1)[1:-1] if start > previous else [])
         pairs = math.ceil((end - start) / sum(FINE_STEPS_NS))
@@ -71,7 +75,7 @@ def write(folder, bench, envelopes, run_ns=None):
     voltage = np.zeros_like(time)
     amplitude = 10 ** (REFERENCE_DB / 20) * TONE_EMF / 2
     for label, edge in judged_edges(bench).items():
-        gated = (time >= gate_start_ns(edge)) & (time <= edge + WINDOW_NS)
+        gated = (time >= gate_start(edge)) & (time <= edge + WINDOW_NS)
         tone = np.sin(2 * np.pi * TONE_HZ * time[gated] * 1e-9 + 0.3)
         voltage[gated] = envelopes[label](time[gated] - edge) * amplitude * tone
     np.savetxt(folder / f"{bench}.txt", np.column_stack((time * 1e-9, voltage)), fmt="% .8e")
@@ -81,7 +85,7 @@ def write(folder, bench, envelopes, run_ns=None):
 
 
 def figures_of(bench, folder):
-    return {"wake": wake_figures, "wake_sleeps": wake_sleeps_figures}[bench](folder)
+    return reader(bench)(folder)
 
 
 def edge_settle(bench, figures, label):
@@ -393,7 +397,8 @@ def test_schedule_text(bench):
     windows(text, "Vgate", "1", expected, judged)
 
     # the pacer in every window
-    windows(text, "Vpacing", "1", [gate_start_ns(edge) for edge in edges], edges)
+    expected = {"wake": [0], "wake_sleeps": [0, 109, 309, 1409, 11509]}[bench]
+    windows(text, "Vpacing", "1", expected, edges)
     assert f"\nBpace pace 0 V = v(pacing) * sin(2 * pi * {PACE_HZ:g} * time)\n" in text
     assert "\nRpace pace paced 100\nCpace paced 0 1p\n" in text
 

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 import tomllib
 from dataclasses import dataclass, replace
@@ -269,10 +270,14 @@ def write_netlists(design, build=ROOT / "build"):
         "lna/lna_counts.spice": counts_text(design),
         **{f"lna/{bench}_schedule.spice": wake.schedule_text(bench) for bench in wake.BENCHES},
     }
+    # Each file is written beside its place and renamed over it, so that a bench running at the same time, as
+    # under two pytest workers, reads the old file or the new one whole.
     for name, text in texts.items():
         path = build / name
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+        written = path.with_name(f".{path.name}.{os.getpid()}")
+        written.write_text(text)
+        written.replace(path)
     return build
 
 

@@ -31,14 +31,10 @@ def sleep_label(sleep_ns):
     return f"sleep_{sleep_ns:g}ns"
 
 
-def check_bench(bench):
-    if bench not in BENCHES:
-        raise FigureError(f"no wake bench {bench!r}: the wake benches are {', '.join(BENCHES)}")
-
-
 def edges_ns(bench):
     """Each rising edge of en in the bench, by label, in ns."""
-    check_bench(bench)
+    if bench not in BENCHES:
+        raise FigureError(f"no wake bench {bench!r}: the wake benches are {', '.join(BENCHES)}")
     edges = {"first": FIRST_EDGE_NS}
     if bench == "wake":
         return edges
@@ -77,27 +73,23 @@ def pwl(name, node, corners):
     return "\n".join(lines)
 
 
-def window_corners(edges):
-    """A gate that opens the lead before each edge and closes at the end of its window."""
+def window_corners(edges, high, start_ns):
+    """A source that rises to high at start_ns(edge) and falls at the end of each edge's window."""
     corners = []
     for edge in edges.values():
-        end = edge + WINDOW_NS
-        start = gate_start_ns(edge)
-        corners += [(start, 0), (start + TRANSITION_NS, 1), (end, 1), (end + TRANSITION_NS, 0)]
+        start, end = start_ns(edge), edge + WINDOW_NS
+        corners += [(start, 0), (start + TRANSITION_NS, high), (end, high), (end + TRANSITION_NS, 0)]
     return corners
 
 
 def schedule_text(bench):
     """The include file of a wake bench: en's schedule, the tone's gate and the step pacer."""
-    enable = []
-    for edge in edges_ns(bench).values():
-        end = edge + WINDOW_NS
-        enable += [(edge, 0), (edge + TRANSITION_NS, "{vdd}"), (end, "{vdd}"), (end + TRANSITION_NS, 0)]
-    gate = window_corners(judged_edges(bench))
+    enable = window_corners(edges_ns(bench), "{vdd}", lambda edge: edge)
+    gate = window_corners(judged_edges(bench), 1, gate_start_ns)
 
     # The pacer runs in every window, read or not. Without it the first window of wake_sleeps took a free step
     # through the wake-up and ngspice stopped on a time step too small at sf_hot_low and fs_hot_low.
-    pacing = window_corners(edges_ns(bench))
+    pacing = window_corners(edges_ns(bench), 1, gate_start_ns)
 
     # corners at 0 hold the off state through the operating point
     for corners in (enable, gate, pacing):
